@@ -1,0 +1,3 @@
+from slotank.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,108 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class SpecError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class PairSizes:
+    cell: str
+    device: str
+    fingers: int
+    finger_width_um: float
+    length_um: float
+    fingers_per_unit: int
+    rows: int
+
+    @property
+    def width_um(self):
+        return self.fingers * self.finger_width_um
+
+    def row_patterns(self):
+        """Unit order of each row: ABBA per row, the next row mirrored."""
+        if self.fingers % self.fingers_per_unit:
+            raise SpecError(f"{self.fingers} fingers do not split into units of {self.fingers_per_unit}")
+        if self.rows not in (1, 2):
+            raise SpecError(f"{self.rows} rows: the pair is drawn in one row or two mirrored rows")
+        if self.fingers_per_unit % 2:
+            raise SpecError(f"{self.fingers_per_unit} fingers a unit: units need an even count to share sources")
+        units = 2 * self.fingers // self.fingers_per_unit
+        if units % self.rows:
+            raise SpecError(f"{units} units do not fill {self.rows} rows")
+        per_row = units // self.rows
+        if per_row % 4:
+            raise SpecError(f"{per_row} units a row cannot be placed as ABBA")
+        patterns = []
+        for row in range(self.rows):
+            quad = "ABBA" if row % 2 == 0 else "BAAB"
+            patterns.append(list(quad * (per_row // 4)))
+        return patterns
+
+
+@dataclass(frozen=True)
+class Spec:
+    name: str
+    path: Path
+    f0_ghz: float
+    q: float
+    supply_ma: float
+    noise_nv: float
+    negm: PairSizes
+
+
+def _get(table, key, kind, where):
+    if key not in table:
+        raise SpecError(f"{where}: missing key '{key}'")
+    value = table[key]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise SpecError(f"{where}: '{key}' must be {kind.__name__}, not {value!r}")
+    return value
+
+
+def _positive(value, key, where):
+    if value <= 0:
+        raise SpecError(f"{where}: '{key}' must be positive, not {value}")
+    return value
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: {error}") from None
+
+    block = data.get("block")
+    negm = data.get("negm")
+    if not isinstance(block, dict) or not isinstance(negm, dict):
+        raise SpecError(f"{path}: needs the tables [block] and [negm]")
+
+    where = f"{path} [negm]"
+    sizes = PairSizes(
+        cell=_get(negm, "cell", str, where),
+        device=_get(negm, "device", str, where),
+        fingers=_positive(_get(negm, "fingers", int, where), "fingers", where),
+        finger_width_um=_positive(_get(negm, "finger_width_um", float, where), "finger_width_um", where),
+        length_um=_positive(_get(negm, "length_um", float, where), "length_um", where),
+        fingers_per_unit=_positive(_get(negm, "fingers_per_unit", int, where), "fingers_per_unit", where),
+        rows=_positive(_get(negm, "rows", int, where), "rows", where),
+    )
+    sizes.row_patterns()
+
+    where = f"{path} [block]"
+    return Spec(
+        name=_get(block, "name", str, where),
+        path=path,
+        f0_ghz=_positive(_get(block, "f0_ghz", float, where), "f0_ghz", where),
+        q=_positive(_get(block, "q", float, where), "q", where),
+        supply_ma=_positive(_get(block, "supply_ma", float, where), "supply_ma", where),
+        noise_nv=_positive(_get(block, "noise_nv", float, where), "noise_nv", where),
+        negm=sizes,
+    )
