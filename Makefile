@@ -1,0 +1,44 @@
+SPEC ?= specs/tank2g4.toml
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+export PDK_ROOT ?= /opt/pdk
+
+# the package runs from this tree, so that a patched copy of the project builds its own sources
+SLOTANK := PYTHONPATH=$(CURDIR) $(BIN)/python -m slotank
+TOOLS := magic netgen ngspice klayout signoff
+
+.PHONY: setup tools design build test check-guard-ring signoff check clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --quiet --upgrade pip
+	$(BIN)/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+tools:
+	@missing=""; for tool in $(TOOLS); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then echo "missing tools:$$missing" >&2; exit 1; fi
+	@test -d $(PDK_ROOT)/ihp-sg13g2 || { echo "no ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+
+setup: $(VENV)/installed tools
+
+build: setup
+	$(SLOTANK) build $(SPEC)
+
+design: setup
+	$(SLOTANK) design $(SPEC)
+
+test: build
+	PYTHONPATH=$(CURDIR) $(BIN)/python -m pytest -q
+
+check-guard-ring: setup
+	$(BIN)/python rules/guard_ring.py build/gds/tank2g4_negm.gds
+
+signoff: build
+	signoff run signoff/tank2g4.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+# slotank
+
+slotank sizes a Q-enhanced differential LC resonator on the IHP SG13G2 1.2 V CMOS process and takes it through layout, extraction and sign-off. From a target centre frequency, Q, supply current and noise budget it solves the tank equations, sizes the devices by gm/ID, picks the spiral, capacitor bank and input coupling network, renders netlists, benches and Magic layout scripts from Jinja2 templates, and runs ngspice over corners and mismatch. Its proving block is tank2g4, a 2.4 GHz resonator for a bandpass continuous-time sigma-delta front end.
+
+The first cell built is tank2g4_negm, the cross-coupled negative-gm pair of tank2g4, laid out in common centroid inside a P+ guard ring.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of the project's kind, from the root of a clone:
+
+| command | does |
+|---|---|
+| `make design` | creates the virtual environment .venv, installs the Python packages, builds the proving block under build/ and updates the committed views in cells/ and layout/ |
+| `make check` | the same set-up, then builds every layout and netlist from source, runs the tests and `signoff run signoff/tank2g4.toml` |
+
+Other targets are `make build` (render and lay out, without simulation), `make test`, `make check-guard-ring` and `make clean`. The command line `slotank` (`.venv/bin/slotank`) takes the same steps as `slotank build specs/tank2g4.toml` and `slotank design specs/tank2g4.toml`.
+
+## Tools
+
+The project needs these tools on the PATH, as the machine image provides them: Magic, Netgen, ngspice, KLayout and `signoff`, with the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk). `make` stops with the names of any that are missing. Python 3.11 or newer with venv is needed, and .ci/run installs python3-venv from Debian when it is missing. Every Python package the project imports is served by PyPI, so none is replaced.
+
+`signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of what is not yet met or built.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| slotank/ | the Python package and its command line |
+| templates/ | Jinja2 templates of netlists and Magic Tcl |
+| specs/ | design targets and first-cut sizes, tank2g4.toml |
+| cells/, layout/ | rendered netlists and Magic Tcl, committed and rebuilt in CI |
+| rules/ | the guard ring check |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest, with cases/ for own inputs, fixtures/ for material taken from elsewhere and faults/ for planted test bugs |
+| doc/ | the design review table |
+| build/ | everything generated, never committed |
