@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 SLOTANK := PYTHONPATH=$(CURDIR) $(BIN)/python -m slotank
 TOOLS := magic netgen ngspice klayout signoff
 
-.PHONY: setup tools design build test check-guard-ring signoff check clean
+.PHONY: setup tools design build test check-guard-ring signoff check review clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -39,6 +39,17 @@ signoff: build
 	signoff run signoff/tank2g4.toml
 
 check: test signoff
+
+# one run folder a deck, with the kit's ngspice set-up beside it
+REVIEW_DECKS := $(wildcard doc/review/*.sp)
+review: build
+	@for deck in $(REVIEW_DECKS); do \
+	    name=$$(basename $$deck .sp); folder=build/review/$$name; \
+	    mkdir -p $$folder && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/ && \
+	    (cd $$folder && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$$deck > $$name.log 2>&1) \
+	        || { echo "$$deck failed, see $$folder/$$name.log" >&2; exit 1; }; \
+	    echo "$$deck: $$folder/$$name.log"; \
+	done
 
 clean:
 	rm -rf build

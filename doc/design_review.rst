@@ -67,3 +67,33 @@ The plan of tank2g4 was reviewed before any design work, as set out in the proje
      - low
      - Every quoted diameter is the inner diameter d.
      - Not built yet. The spiral synthesis test of tank2g4's turns, width, spacing and diameter comes with the spiral model step.
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan raised four cases, each worked by hand. Each was held against the plan, and the two that concern the negative-gm pair were run on its first-cut netlist with the decks in doc/review/ (`make review`, ngspice 45 with the kit's models, one corner each). All four cases held. None of the parts they concern is built yet, so each rule below is written for the part that will carry it, and the case stands on the pending row named.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - No.
+     - Case
+     - What was run and found
+     - Rule for the part, and its pending row
+   * - 1
+     - A whole-block netlist that holds capacitance but no wire resistance passes both checks of the project's extraction. A series resistance of 1.2 ohm in the feeds and bank wiring adds about 0.92 mS to the tank conductance, which moves the Gneg needed at ss_hot beyond the planned reach while sign-off still reports a Q near 25.
+     - Not simulated, because the block is not laid out. The arithmetic was repeated by hand (w0L = 36.2 ohm at 2.4 nH and 2.4 GHz, 1.2/36.2^2 = 0.92 mS) and the extraction rule of the plan was read. The case holds.
+     - The extraction of tank2g4 carries the wire resistance of the core and the feed lines, and a test fails when a known tank wire has no resistance in that netlist. Pending row slotank:extraction:tank2g4.
+   * - 2
+     - The closed-form L that sizing and every bench share may differ by 5 % from the Greenhouse sum, which exceeds the tuning margin. With the bank reaching 2.15 GHz at tt, capacitors 10 % low and L 4.5 % low, the real lowest peak is 2.32 GHz while tune_low reports 2.27 GHz.
+     - Not simulated, because the spiral and the bank are not built. The two frequencies were repeated by hand (2.15/sqrt(0.9) = 2.27 GHz, 2.27/sqrt(0.955) = 2.32 GHz). The case holds.
+     - The spiral's L is corrected to the Greenhouse sum of the drawn spiral with its feeds, and the bank must hold tune_low and tune_high with L 5 % high and 5 % low. Pending rows tank2g4:spec:tune_low and tank2g4:spec:tune_high.
+   * - 3
+     - The qcode reach demanded at ss_hot (1.2 times 2.7 mS) needs a top code whose current at ff_cold takes the supply beyond 5 mA, and the wider code range enlarges the Q step.
+     - negm_reach at ss_hot (mos_ss, 125 C, 1.08 V) gives a differential Gneg of 2.04 mS at the top-code tail of 1.26 mA and 2.96 mS at 2.5 mA, against a reach of 3.24 mS. The first-cut pair of 16 um cannot reach it at any current the supply allows. The case holds.
+     - Before layout, L, the pair width and the qcode DAC are solved together for the reach at ss_hot, the supply current at ff_cold and the Q step at every corner. Pending rows tank2g4:spec:q_trimmed and tank2g4:spec:supply_current.
+   * - 4
+     - With 100 mV differential input the pair's 0.4 mA tail cannot return the current that holds Q at the linear swing of 0.45 V, so the gain drops by more than 1 dB.
+     - negm_limit at tt holds the tank nodes at 1.2 V with a 0.45 V differential sine at 2.4 GHz. The pair returns a fundamental line current of 0.276 mA, near the hand limit (4/pi) x 0.2 mA = 0.255 mA of a fully switched pair, against the 0.63 mA needed. The case holds.
+     - The solver's compression estimate includes the limiting of the negative-gm pair, its tail is sized for the current needed at 100 mV input, and Gneg is trimmed by switched source degeneration rather than by tail current alone. Pending row slotank:stretch:compression.

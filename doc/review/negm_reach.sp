@@ -1,0 +1,23 @@
+negative-gm pair of tank2g4, small-signal differential conductance against tail current, ss_hot
+.lib cornerMOSlv.lib mos_ss
+.include ../../cells/tank2g4_negm.spice
+.temp 125
+
+.param vdd=1.08
+Xpair outp outn tail 0 tank2g4_negm
+Vp outp 0 dc {vdd} ac 0.5
+Vn outn 0 dc {vdd} ac -0.5
+Itail tail 0 1m
+
+* the top code gives 1.4 mA at the nominal reference and 0.9 of it here
+.control
+set num_threads=1
+foreach itail 0.4m 1.26m 1.56m 2.0m 2.5m
+  alter Itail dc = $itail
+  ac lin 1 1meg 1meg
+  let gneg = real((i(Vn) - i(Vp)) / 2)
+  echo "itail = $itail"
+  print gneg
+end
+.endc
+.end
