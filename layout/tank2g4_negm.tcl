@@ -205,11 +205,13 @@ if {[catch {
         }
     }
 
-    # guard ring of p+ taps with contacts and metal1
+    # guard ring bounds
     set outer_x0 [expr {$x_low - $ring}]
     set outer_x1 [expr {$x_high + $ring}]
     set outer_y0 [expr {$y_low - $ring}]
     set outer_y1 [expr {$y_high + $ring}]
+
+    # guard ring of p+ taps with contacts and metal1
     set middle [expr {$ring / 2}]
     foreach layer {psd metal1} {
         rect $layer $outer_x0 $outer_y0 $outer_x1 $y_low

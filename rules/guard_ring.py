@@ -28,7 +28,7 @@ LABEL_DATATYPES = (25, 2)
 # every point of a ring's P+ diffusion must lie within this distance of a contact under Metal1
 CONTACT_REACH_UM = 1.0
 
-# gap search
+# gap search and grouping of failing gates
 SEARCH_UM = 50.0
 LARGEST_GAP_UM = 10.0
 GROUP_DISTANCE_UM = 5.0
@@ -42,7 +42,6 @@ class CheckError(Exception):
 
 @dataclass
 class Ring:
-    polygon: db.Polygon
     region: db.Region
     holes: list
     metal: db.Region = None
@@ -97,14 +96,14 @@ def region(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index))
 
 
-def gate_polygons(layout, cell, pair_name):
+def gate_polygons(layout, path, cell, pair_name):
     poly = region(layout, cell, GATPOLY)
     if pair_name is not None:
         pair = layout.cell(pair_name)
         if pair is None:
-            raise CheckError(f"no cell {pair_name}")
+            raise CheckError(f"{path}: no cell {pair_name}")
         if pair.cell_index() != cell.cell_index() and pair.cell_index() not in cell.called_cells():
-            raise CheckError(f"{cell.name} places no instance of {pair_name}")
+            raise CheckError(f"{path}: {cell.name} places no instance of {pair_name}")
         poly = db.Region()
         index = layout.find_layer(*GATPOLY)
         if index is not None:
@@ -160,40 +159,45 @@ def labelled_nets(layout, cell):
 
 def gap_pieces(shapes, gate, dbu):
     """Close shapes until a hole holds the gate; return the hole and the pieces that closed it."""
-    def closing(radius):
-        closed = shapes.sized(radius).sized(-radius).merged()
+    def closing(radius, mode):
+        closed = shapes.sized(radius, radius, mode).sized(-radius, -radius, mode).merged()
         for polygon in closed.each():
             hole = enclosing_hole(holes_of(polygon), gate)
             if hole is not None:
                 return db.Region(polygon), hole
         return None
 
+    # squares bridge a straight gap exactly but slip through a gap at a corner, where octagons are tried
     largest = int(round(LARGEST_GAP_UM / dbu / 2))
-    low, high, result = 0, 1, None
-    while high <= largest:
-        result = closing(high)
-        if result is not None:
-            break
-        low, high = high, 2 * high
-    if result is None:
-        return None
+    for mode in (2, 1):
+        low, high, result = 0, 1, None
 
-    # smallest radius that closes the ring, to avoid filling unrelated notches
-    while high - low > 1:
-        middle = (low + high) // 2
-        attempt = closing(middle)
-        if attempt is None:
-            low = middle
-        else:
-            high, result = middle, attempt
-    closed, hole = result
+        # a radius past half the hole fills the hole too, so the steps must stay fine
+        while high <= largest:
+            result = closing(high, mode)
+            if result is not None:
+                break
+            low, high = high, max(high + 1, int(high * 1.25))
+        if result is None:
+            continue
 
-    pieces = []
-    for piece in (closed - shapes).each_merged():
-        opened = (closed - db.Region(piece)).merged()
-        if not any(enclosing_hole(holes_of(polygon), gate) for polygon in opened.each()):
-            pieces.append(piece)
-    return hole, pieces
+        # smallest radius that closes the ring, to avoid filling unrelated notches
+        while high - low > 1:
+            middle = (low + high) // 2
+            attempt = closing(middle, mode)
+            if attempt is None:
+                low = middle
+            else:
+                high, result = middle, attempt
+        closed, hole = result
+
+        pieces = []
+        for piece in (closed - shapes).each_merged():
+            opened = (closed - db.Region(piece)).merged()
+            if not any(enclosing_hole(holes_of(polygon), gate) for polygon in opened.each()):
+                pieces.append(piece)
+        return hole, pieces
+    return None
 
 
 def describe_gap(piece, shapes, dbu):
@@ -202,8 +206,10 @@ def describe_gap(piece, shapes, dbu):
     def touches(x0, y0, x1, y1):
         return not (shapes & db.Region(db.Box(x0, y0, x1, y1))).is_empty()
 
-    across_x = touches(box.left - 1, box.bottom, box.left, box.top) and touches(box.right, box.bottom, box.right + 1, box.top)
-    across_y = touches(box.left, box.bottom - 1, box.right, box.bottom) and touches(box.left, box.top, box.right, box.top + 1)
+    across_x = (touches(box.left - 1, box.bottom, box.left, box.top)
+                and touches(box.right, box.bottom, box.right + 1, box.top))
+    across_y = (touches(box.left, box.bottom - 1, box.right, box.bottom)
+                and touches(box.left, box.top, box.right, box.top + 1))
     centre = box.center()
     if across_x and not across_y:
         return f"gap {um(box.width(), dbu)} um along x at {point_text(centre.x, centre.y, dbu)}"
@@ -222,14 +228,21 @@ def disc(radius):
 def contact_problem(ring, contacts, dbu):
     reach = int(round(CONTACT_REACH_UM / dbu))
     placed = contacts & ring.region
-    far = ring.region - placed.minkowski_sum(disc(reach))
+
+    # a square inside the disc settles most of the ring first, and only the contacts near the rest are
+    # summed with the disc, because that sum is slow on a long ring
+    far = ring.region - placed.sized(int(reach / math.sqrt(2)))
+    if far.is_empty():
+        return None
+    near = placed.interacting(far.sized(reach))
+    far -= near.minkowski_sum(disc(reach))
     if far.is_empty():
         return None
     pieces = list(far.each_merged())
-    largest = max(pieces, key=lambda piece: piece.area())
-    area = sum(piece.area() for piece in pieces) * dbu * dbu
-    return (f"too few contacts: {area:.3f} um2 of the P+ ring lies farther than {CONTACT_REACH_UM} um "
-            f"from a contact under Metal1, in {len(pieces)} places, the largest in {box_text(largest.bbox(), dbu)}")
+    centre = max(pieces, key=lambda piece: piece.area()).bbox().center()
+    places = "1 place" if len(pieces) == 1 else f"{len(pieces)} places"
+    return (f"too few contacts: the P+ ring lies farther than {CONTACT_REACH_UM} um from a contact "
+            f"under Metal1 in {places}, the largest around {point_text(centre.x, centre.y, dbu)}")
 
 
 def tie_problem(ring, nets, net_name):
@@ -251,8 +264,7 @@ def group_by_distance(gates, dbu):
     distance = int(round(GROUP_DISTANCE_UM / dbu / 2))
     groups = []
     for area in db.Region(gates).sized(distance).each_merged():
-        members = [gate for gate in gates if db.Region(area).interacting(db.Region(gate)).count()]
-        groups.append(members)
+        groups.append([gate for gate in gates if not db.Region(area).interacting(db.Region(gate)).is_empty()])
     return groups
 
 
@@ -271,7 +283,7 @@ def check(layout, cell, gates, net_name):
     diffusion.merge()
     metal1 = region(layout, cell, METALS[0][1])
     contacts = region(layout, cell, CONT) & metal1
-    rings = [Ring(polygon, db.Region(polygon), holes_of(polygon)) for polygon in diffusion.each() if polygon.holes()]
+    rings = [Ring(db.Region(polygon), holes_of(polygon)) for polygon in diffusion.each() if polygon.holes()]
     nets = None
 
     # candidate rings of each gate, innermost first
@@ -327,26 +339,28 @@ def check(layout, cell, gates, net_name):
 
     # gates without a closed ring, grouped by the gap that would close one
     search = int(round(SEARCH_UM / dbu))
-    missing = []
-    while unringed:
-        gate = unringed.pop(0)
-        nearby = diffusion.interacting(db.Region(gate.bbox().enlarged(search, search)))
-        found = gap_pieces(nearby, gate, dbu) if not nearby.is_empty() else None
-        if found is None or not found[1]:
-            missing.append(gate)
-            continue
-        hole, pieces = found
-        members = [gate] + [other for other in unringed if enclosing_hole([hole], other) is not None]
-        unringed = [other for other in unringed if other not in members]
-        texts = []
-        for piece in pieces:
-            text = describe_gap(piece, nearby, dbu)
-            if (db.Region(piece) - metal1).is_empty():
-                text += " (closed in Metal1 only)"
-            texts.append(text)
-        findings.append((members, [f"P+ ring is open, {', '.join(texts)}"]))
-    for members in group_by_distance(missing, dbu) if missing else []:
-        findings.append((members, ["no P+ ring around them"]))
+    for group in group_by_distance(unringed, dbu) if unringed else []:
+        while group:
+            gate = group[0]
+            nearby = diffusion.interacting(db.Region(gate.bbox().enlarged(search, search)))
+            if nearby.is_empty():
+                findings.append((group, ["no P+ ring around them"]))
+                break
+            found = gap_pieces(nearby, gate, dbu)
+            if found is None or not found[1]:
+                findings.append((group, ["no closed P+ ring around them, and no gap in the P+ diffusion nearby"
+                                         f" of up to {LARGEST_GAP_UM} um would close one"]))
+                break
+            hole, pieces = found
+            members = [other for other in group if other == gate or enclosing_hole([hole], other) is not None]
+            group = [other for other in group if other not in members]
+            texts = []
+            for piece in pieces:
+                text = describe_gap(piece, nearby, dbu)
+                if (db.Region(piece) - metal1).is_empty():
+                    text += " (closed in Metal1 only)"
+                texts.append(text)
+            findings.append((members, [f"P+ ring is open, {', '.join(texts)}"]))
 
     lines = []
     count = 0
@@ -371,10 +385,10 @@ def main(argv=None):
     try:
         layout = load(args.gds)
         cell = pick_cell(layout, args.gds, args.cell)
-        gates = gate_polygons(layout, cell, args.pair_cell)
+        gates = gate_polygons(layout, args.gds, cell, args.pair_cell)
         if not gates:
             source = f"instances of {args.pair_cell} in {cell.name}" if args.pair_cell else cell.name
-            raise CheckError(f"no NMOS gates in {source}")
+            raise CheckError(f"{args.gds}: no NMOS gates in {source}")
         count, lines = check(layout, cell, gates, args.net)
     except CheckError as error:
         print(f"guard_ring: ERROR {error}", file=sys.stderr)
