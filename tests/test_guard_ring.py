@@ -183,3 +183,24 @@ def test_fresh_build_passes(tmp_path):
     script = tmp_path / "layout" / f"{design.negm.cell}.tcl"
     gds = layout.run_magic(script, tmp_path, design.negm.cell, tmp_path / "magic.log")
     assert_passes(gds)
+
+
+@pytest.mark.parametrize("longer", ["bottom", "top"])
+def test_contact_report_names_the_longer_stretch(tmp_path, longer):
+    reaches = {"bottom": 1.2, "top": 1.2, longer: 1.5}
+    text = assert_fails(cases.two_contact_stretches(tmp_path / "contacts.gds", reaches["bottom"], reaches["top"]))
+    [(x, y)] = re.findall(r"in 2 places, the largest around \((-?[0-9.]+), (-?[0-9.]+)\) um", text)
+    side_y = cases.RING_HALF_HEIGHT - cases.RING_WIDTH / 2
+    assert float(y) == pytest.approx(side_y if longer == "top" else -side_y, abs=0.3)
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+@pytest.mark.parametrize("inner_label, outer_label", [("vss", "gnd"), ("gnd", "vss")])
+def test_either_of_nested_rings_on_vss_guards(tmp_path, inner_label, outer_label, inner_first):
+    assert_passes(cases.nested_rings(tmp_path / "nested.gds", inner_label, outer_label, inner_first))
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_nested_rings_on_another_net_fail(tmp_path, inner_first):
+    text = assert_fails(cases.nested_rings(tmp_path / "nested.gds", "gnd", "gnd", inner_first))
+    assert re.search(r"not (on )?vss", text)

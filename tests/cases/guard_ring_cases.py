@@ -84,12 +84,15 @@ def contact_centres_around(start, end, clear_start, clear_end):
     return [start] + before + after + [end]
 
 
-def ring(sketch, dx=0.0, dy=0.0, diffusion_gap=None, metal_gap=None, label="vss", clear_stretch=None):
+def ring(sketch, dx=0.0, dy=0.0, diffusion_gap=None, metal_gap=None, label="vss", clear_stretch=None,
+         clear_top=None, grow=0.0):
     """P+ ring with contacts and Metal1 around (dx, dy).
 
-    A gap is a db.Box cut out of the diffusion or the Metal1. clear_stretch is the length of the bottom
-    side, starting 1.0 um left of the centre, that carries no contact."""
-    outer = box(dx - RING_HALF_WIDTH, dy - RING_HALF_HEIGHT, dx + RING_HALF_WIDTH, dy + RING_HALF_HEIGHT)
+    A gap is a db.Box cut out of the diffusion or the Metal1. clear_stretch and clear_top are the lengths
+    of the bottom and top sides, starting 1.0 um left of the centre, that carry no contact. grow widens
+    the ring on every side."""
+    half_width, half_height = RING_HALF_WIDTH + grow, RING_HALF_HEIGHT + grow
+    outer = box(dx - half_width, dy - half_height, dx + half_width, dy + half_height)
     inner = outer.enlarged(-units(RING_WIDTH), -units(RING_WIDTH))
     shape = db.Region(outer) - db.Region(inner)
 
@@ -104,14 +107,18 @@ def ring(sketch, dx=0.0, dy=0.0, diffusion_gap=None, metal_gap=None, label="vss"
 
     # contacts on the centre line, clear of any gap
     middle = RING_WIDTH / 2
-    left, right = dx - RING_HALF_WIDTH + middle, dx + RING_HALF_WIDTH - middle
-    bottom, top = dy - RING_HALF_HEIGHT + middle, dy + RING_HALF_HEIGHT - middle
+    left, right = dx - half_width + middle, dx + half_width - middle
+    bottom, top = dy - half_height + middle, dy + half_height - middle
     if clear_stretch is None:
         centres = [(x, bottom) for x in contact_centres(left, right)]
     else:
         clear = (dx - 1.0, dx - 1.0 + clear_stretch)
         centres = [(x, bottom) for x in contact_centres_around(left, right, *clear)]
-    centres += [(x, top) for x in contact_centres(left, right)]
+    if clear_top is None:
+        centres += [(x, top) for x in contact_centres(left, right)]
+    else:
+        clear = (dx - 1.0, dx - 1.0 + clear_top)
+        centres += [(x, top) for x in contact_centres_around(left, right, *clear)]
     centres += [(left, y) for y in contact_centres(bottom + CUT_PITCH, top - CUT_PITCH)]
     centres += [(right, y) for y in contact_centres(bottom + CUT_PITCH, top - CUT_PITCH)]
     keep_out = db.Region()
@@ -216,6 +223,23 @@ def contact_reach(path, reach):
     sketch = Sketch()
     pair(sketch)
     ring(sketch, clear_stretch=stretch)
+    return sketch.write(path)
+
+
+def two_contact_stretches(path, bottom_reach, top_reach):
+    sketch = Sketch()
+    pair(sketch)
+    ring(sketch, clear_stretch=clear_stretch(bottom_reach)[0], clear_top=clear_stretch(top_reach)[0])
+    return sketch.write(path)
+
+
+def nested_rings(path, inner_label, outer_label, inner_first):
+    """Two closed rings around one pair, the outer one 2 um wider on each side."""
+    sketch = Sketch()
+    pair(sketch)
+    rings = [{"label": inner_label}, {"label": outer_label, "grow": 2.0}]
+    for options in (rings if inner_first else rings[::-1]):
+        ring(sketch, **options)
     return sketch.write(path)
 
 
