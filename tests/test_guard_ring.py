@@ -2,7 +2,6 @@ import contextlib
 import importlib.util
 import io
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -170,13 +169,11 @@ def test_command_line(tmp_path):
     assert result.returncode == 2 and "no such file" in result.stderr
 
 
-@pytest.mark.skipif(not BUILT.is_file(),
-                    reason="build/gds/tank2g4_negm.gds is not built; run slotank build specs/tank2g4.toml")
 def test_built_cell_passes():
+    assert BUILT.is_file(), "build/gds/tank2g4_negm.gds is not built, run make build first"
     assert_passes(BUILT)
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not installed, so tank2g4_negm cannot be built")
 def test_fresh_build_passes(tmp_path):
     design = spec.load(ROOT / "specs" / "tank2g4.toml")
     render.render(design, tmp_path)
