@@ -13,7 +13,7 @@ Two commands do all the set-up on a fresh machine of the project's kind, from th
 | `make design` | creates the virtual environment .venv, installs the Python packages, builds the proving block under build/ and updates the committed views in cells/ and layout/ |
 | `make check` | the same set-up, then builds every layout and netlist from source, runs the tests and `signoff run signoff/tank2g4.toml` |
 
-Other targets are `make build` (render and lay out, without simulation), `make test`, `make check-guard-ring` and `make clean`. The command line `slotank` (`.venv/bin/slotank`) takes the same steps as `slotank build specs/tank2g4.toml` and `slotank design specs/tank2g4.toml`.
+Other targets are `make build` (render and lay out, without simulation), `make test`, `make check-guard-ring`, `make review` (runs the ngspice decks of doc/review/, each in its own folder under build/review/) and `make clean`. The command line `slotank` (`.venv/bin/slotank`) takes the same steps as `slotank build specs/tank2g4.toml` and `slotank design specs/tank2g4.toml`.
 
 ## Tools
 
@@ -32,5 +32,5 @@ The project needs these tools on the PATH, as the machine image provides them: M
 | rules/ | the guard ring check |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, with cases/ for own inputs, fixtures/ for material taken from elsewhere and faults/ for planted test bugs |
-| doc/ | the design review table |
+| doc/ | the design review table and the decks that its figures come from |
 | build/ | everything generated, never committed |
