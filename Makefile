@@ -5,7 +5,8 @@ BIN := $(VENV)/bin
 export PDK_ROOT ?= /opt/pdk
 
 # the package runs from this tree, so that a patched copy of the project builds its own sources
-SLOTANK := PYTHONPATH=$(CURDIR) $(BIN)/python -m slotank
+PYTHON_HERE := PYTHONPATH=$(CURDIR) $(BIN)/python
+SLOTANK := $(PYTHON_HERE) -m slotank
 TOOLS := magic netgen ngspice klayout signoff
 
 .PHONY: setup tools design build test check-guard-ring signoff check review clean
@@ -30,7 +31,7 @@ design: setup
 	$(SLOTANK) design $(SPEC)
 
 test: build
-	PYTHONPATH=$(CURDIR) $(BIN)/python -m pytest -q
+	$(PYTHON_HERE) -m pytest -q
 
 check-guard-ring: setup
 	$(BIN)/python rules/guard_ring.py build/gds/tank2g4_negm.gds
