@@ -70,14 +70,18 @@ def _positive(value, key, where):
     return value
 
 
-def load(path):
-    path = Path(path)
+def _read(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SpecError(f"{path}: no such file") from None
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: {error}") from None
+
+
+def load(path):
+    path = Path(path)
+    data = _read(path)
 
     block = data.get("block")
     negm = data.get("negm")
@@ -106,3 +110,37 @@ def load(path):
         noise_nv=_positive(_get(block, "noise_nv", float, where), "noise_nv", where),
         negm=sizes,
     )
+
+
+# solver inputs: spec key, Targets field, scale to SI
+TARGET_KEYS = (
+    ("block", "f0_ghz", "f0", 1e9),
+    ("block", "q", "q", 1.0),
+    ("tank", "l_nh", "l", 1e-9),
+    ("tank", "rs_f0_ohm", "rs_f0", 1.0),
+    ("tank", "rs_dc_ohm", "rs_dc", 1.0),
+    ("tank", "gm_ms", "gm", 1e-3),
+    ("tank", "g_parallel_ms", "g_parallel", 1e-3),
+    ("tank", "c_parasitic_pf", "c_parasitic", 1e-12),
+)
+
+
+def load_targets(path):
+    """Solver inputs present in the spec's [block] and [tank] tables, in SI units."""
+    path = Path(path)
+    data = _read(path)
+
+    targets = {}
+    for table, key, field, scale in TARGET_KEYS:
+        values = data.get(table, {})
+        if not isinstance(values, dict) or key not in values:
+            continue
+        value = values[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SpecError(f"{path} [{table}]: '{key}' must be a number, not {value!r}")
+        targets[field] = value * scale
+    known = {key for table, key, _, _ in TARGET_KEYS if table == "tank"}
+    unknown = sorted(set(data.get("tank", {})) - known)
+    if unknown:
+        raise SpecError(f"{path} [tank]: unknown keys {', '.join(unknown)}")
+    return targets
