@@ -9,7 +9,7 @@ PYTHON_HERE := PYTHONPATH=$(CURDIR) $(BIN)/python
 SLOTANK := $(PYTHON_HERE) -m slotank
 TOOLS := magic netgen ngspice klayout signoff
 
-.PHONY: setup tools design build test check-guard-ring signoff check review clean
+.PHONY: setup tools design build test check-guard-ring check-solver study signoff check review clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -36,10 +36,16 @@ test: build
 check-guard-ring: setup
 	$(BIN)/python rules/guard_ring.py build/gds/tank2g4_negm.gds
 
+check-solver: setup
+	$(PYTHON_HERE) -m pytest -q tests/test_ideal_tank.py
+
+study: setup
+	$(SLOTANK) table42
+
 signoff: build
 	signoff run signoff/tank2g4.toml
 
-check: test signoff
+check: test study signoff
 
 # one run folder a deck, with the kit's ngspice set-up beside it
 REVIEW_DECKS := $(wildcard doc/review/*.sp)
