@@ -87,17 +87,8 @@ def main(argv=None):
 
     command = commands.add_parser("solve", help="solve the tank equations for a target f0 and Q")
     command.add_argument("spec", type=Path, nargs="?", help="spec file whose [block] and [tank] values are taken")
-    for field, option, unit in (
-        ("f0", "--f0-ghz", "GHz"),
-        ("q", "--q", "enhanced Q"),
-        ("l", "--l-nh", "nH, differential"),
-        ("rs_f0", "--rs-f0-ohm", "ohm at f0, differential"),
-        ("rs_dc", "--rs-dc-ohm", "ohm at DC, differential"),
-        ("gm", "--gm-ms", "mS, differential"),
-        ("g_parallel", "--g-parallel-ms", "mS across the tank besides the spiral"),
-        ("c_parasitic", "--c-parasitic-pf", "pF already across the tank"),
-    ):
-        command.add_argument(option, dest=field, type=float, help=unit)
+    for table, key, field, _ in specs.TARGET_KEYS:
+        command.add_argument("--" + key.replace("_", "-"), dest=field, type=float, help=f"overrides [{table}] {key}")
 
     command = commands.add_parser("table42", help="evaluate the resonators of the thesis's Table 4.2")
     command.add_argument("table", type=Path, nargs="?", default=table42.FIXTURE, help="the copied table")
