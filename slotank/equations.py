@@ -166,7 +166,6 @@ def solve(targets):
     l, rs = t.l, t.rs_f0
     spiral_q = w0 * l / rs
 
-    # net conductance x = Gneg - g_parallel from Rs/L - x/C = w0/Q and w0^2 LC = 1 - x Rs
     own = t.g_parallel * w0**2 * l / (1 + t.g_parallel * rs)
     own_q = w0 / (rs / l + own)
     if math.isinf(t.q):
@@ -175,6 +174,8 @@ def solve(targets):
             f"Q target is infinite: Gneg would equal the tank loss of {loss * 1e3:.4g} mS, "
             "which makes an oscillator, not a resonator"
         )
+
+    # net conductance x = Gneg - g_parallel from Rs/L - x/C = w0/Q and w0^2 LC = 1 - x Rs
     damping = rs / l - w0 / t.q
     net = damping / (w0**2 * l + damping * rs)
     gneg = net + t.g_parallel
@@ -197,7 +198,7 @@ def solve(targets):
 
     rcor_ccor = correction(l, t.rs_dc)
     tank = corrected(t.gm, l, c, rs, net, rcor_ccor)
-    f0, q = tank.resonance()
+    _, q = tank.resonance()
     low = corrected(t.gm, l, c, t.rs_dc, net, rcor_ccor)
     uncorrected = enhanced(t.gm, l, c, rs, net)
     uncorrected_low = enhanced(t.gm, l, c, t.rs_dc, net)
