@@ -6,7 +6,7 @@ from pathlib import Path
 
 from rich.console import Console
 
-from slotank import equations, layout, render, spec as specs, table42
+from slotank import equations, greenhouse, layout, render, spec as specs, spiral, table42
 
 console = Console(stderr=True, highlight=False, markup=False, soft_wrap=True)
 BUILD = render.ROOT / "build"
@@ -35,6 +35,8 @@ def build(spec):
 
 def design(spec):
     solve(specs.load_targets(spec.path))
+    print()
+    synthesise(specs.load_spiral(spec.path), spiral.TURNS, render.ROOT / "signoff" / f"{spec.name}.limits.toml")
     build(spec)
     for relative in render.views(spec):
         shutil.copyfile(RENDERED / relative, render.ROOT / relative)
@@ -72,6 +74,63 @@ def solve(values):
     _row(f"rejection at {equations.LOW_FREQUENCY / 1e6:g} MHz without the high-pass", solution.rejection_uncorrected_db, "dB", 3)
 
 
+def spiral_corners(path):
+    corners = []
+    for corner in specs.load_corners(path):
+        missing = [key for key in ("rsh_topmetal2", "rsh_topmetal1") if key not in corner.params]
+        if missing:
+            raise specs.SpecError(f"{path} corner {corner.name}: no {' or '.join(missing)} among its params")
+        corners.append(
+            spiral.Corner(corner.name, corner.temperature, corner.params["rsh_topmetal2"], corner.params["rsh_topmetal1"])
+        )
+    return corners
+
+
+def synthesise(values, turns, corners_path):
+    for name in ("inductance", "frequency", "outer_max"):
+        if name not in values:
+            raise spiral.SpiralError(f"{name.replace('_', ' ')} is missing: give it as an option or in the spec")
+    corners = spiral_corners(corners_path)
+    typical = next((corner for corner in corners if corner.name == "tt"), None)
+    if typical is None:
+        raise specs.SpecError(f"{corners_path}: no corner named tt")
+    result = spiral.synthesise(values["inductance"], values["frequency"], values["outer_max"], typical, turns)
+    chosen = result.spiral
+    frequency = values["frequency"]
+
+    print(
+        f"spiral for {values['inductance'] * 1e9:g} nH at {frequency / 1e9:g} GHz "
+        f"within an outer diameter of {values['outer_max']:g} um, highest Q at tt"
+    )
+    _row("turns", chosen.turns, "", 3)
+    _row("width w", chosen.width, "um", 6)
+    _row("spacing s", chosen.spacing, "um", 6)
+    _row("inner diameter d", chosen.diameter, "um", 6)
+    _row("outer diameter", chosen.outer, "um", 6)
+    _row("feed lines", chosen.feed, "um", 6)
+    _row("series L, current sheet and feeds", chosen.series_inductance() * 1e9, "nH")
+    _row("series L, Greenhouse sum over the path", greenhouse.inductance(chosen.segments()) * 1e9, "nH")
+    print(f"instance  x1 la lc lb vss inductor3 w={chosen.width:g}u s={chosen.spacing:g}u d={chosen.diameter:g}u nr_r={chosen.turns}")
+    print()
+    print(f"{'corner':<10}{'temp C':>8}{'L nH':>9}{'Rs DC ohm':>11}{'Rs ohm':>9}{'Q':>8}{'self-resonance GHz':>20}")
+    for corner in corners:
+        resonance = chosen.self_resonance(corner)
+        print(
+            f"{corner.name:<10}{corner.temperature:>8g}{chosen.inductance(frequency, corner) * 1e9:>9.4f}"
+            f"{chosen.dc_resistance(corner):>11.4f}{chosen.resistance(frequency, corner):>9.4f}"
+            f"{chosen.quality(frequency, corner):>8.2f}"
+            f"{resonance / 1e9 if resonance else float('inf'):>20.1f}"
+        )
+    print(f"L, Rs and Q are differential at {frequency / 1e9:g} GHz with the substrate node grounded")
+    print()
+    print(f"inductor3 ladder, r0 + j w l0 + (r1 || j w l1), fitted at {frequency / 1e9:g} GHz")
+    print(f"{'corner':<10}{'r0 ohm':>10}{'l0 nH':>10}{'r1 ohm':>10}{'l1 nH':>10}")
+    for corner in corners:
+        ladder = spiral.ladder(chosen, corner, frequency)
+        print(f"{corner.name:<10}{ladder.r0:>10.4f}{ladder.l0 * 1e9:>10.4f}{ladder.r1:>10.4f}{ladder.l1 * 1e9:>10.4f}")
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="slotank", description="Q-enhanced LC tank sizing on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -90,6 +149,13 @@ def main(argv=None):
     for table, key, field, _ in specs.TARGET_KEYS:
         command.add_argument("--" + key.replace("_", "-"), dest=field, type=float, help=f"overrides [{table}] {key}")
 
+    command = commands.add_parser("spiral", help="pick the spiral of highest Q for a target L at f0")
+    command.add_argument("spec", type=Path, nargs="?", help="spec file whose [block] f0 and [spiral] target are taken")
+    for table, key, name, _ in specs.SPIRAL_KEYS:
+        command.add_argument("--" + key.replace("_", "-"), dest=name, type=float, help=f"overrides [{table}] {key}")
+    command.add_argument("--turns", type=int, action="append", help="a turn count to try, 2 or 4; both by default")
+    command.add_argument("--corners", type=Path, help="limits file with the corners, by default signoff/NAME.limits.toml")
+
     command = commands.add_parser("table42", help="evaluate the resonators of the thesis's Table 4.2")
     command.add_argument("table", type=Path, nargs="?", default=table42.FIXTURE, help="the copied table")
     args = parser.parse_args(argv)
@@ -104,6 +170,17 @@ def main(argv=None):
                     values[field] = getattr(args, field) * scale
             solve(values)
             return 0
+        if args.command == "spiral":
+            values = specs.load_spiral(args.spec) if args.spec else {}
+            for _, _, name, scale in specs.SPIRAL_KEYS:
+                if getattr(args, name) is not None:
+                    values[name] = getattr(args, name) * scale
+            corners = args.corners
+            if corners is None:
+                name = specs.block_name(args.spec) if args.spec else "tank2g4"
+                corners = render.ROOT / "signoff" / f"{name}.limits.toml"
+            synthesise(values, tuple(args.turns or spiral.TURNS), corners)
+            return 0
         spec = specs.load(args.spec)
         if args.command == "render":
             _render(spec, args.out)
@@ -111,7 +188,7 @@ def main(argv=None):
             build(spec)
         else:
             design(spec)
-    except (specs.SpecError, equations.SolveError, layout.LayoutError, OSError) as error:
+    except (specs.SpecError, equations.SolveError, spiral.SpiralError, layout.LayoutError, OSError) as error:
         console.print(f"slotank {args.command}: {error}")
         return 1
     return 0

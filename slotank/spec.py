@@ -144,3 +144,78 @@ def load_targets(path):
     if unknown:
         raise SpecError(f"{path} [tank]: unknown keys {', '.join(unknown)}")
     return targets
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temperature: float
+    params: dict
+
+
+def load_corners(path):
+    """The [[corner]] entries of a limits file."""
+    path = Path(path)
+    data = _read(path)
+    entries = data.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise SpecError(f"{path}: no [[corner]] entries")
+    corners = []
+    for index, entry in enumerate(entries, 1):
+        where = f"{path} corner {index}"
+        if not isinstance(entry, dict):
+            raise SpecError(f"{where}: not a table")
+        params = entry.get("params", {})
+        if not isinstance(params, dict):
+            raise SpecError(f"{where}: 'params' must be a table")
+        for key, value in params.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SpecError(f"{where}: parameter '{key}' must be a number, not {value!r}")
+        corners.append(
+            Corner(
+                name=_get(entry, "name", str, where),
+                process=_get(entry, "process", str, where),
+                vdd=_positive(_get(entry, "vdd", float, where), "vdd", where),
+                temperature=_get(entry, "temp", float, where),
+                params={key: float(value) for key, value in params.items()},
+            )
+        )
+    return corners
+
+
+# spiral target: spec key, name, scale to the synthesis's units
+SPIRAL_KEYS = (
+    ("block", "f0_ghz", "frequency", 1e9),
+    ("spiral", "l_nh", "inductance", 1e-9),
+    ("spiral", "outer_max_um", "outer_max", 1.0),
+)
+
+
+def load_spiral(path):
+    """Spiral target values present in the spec, in H, Hz and um."""
+    path = Path(path)
+    data = _read(path)
+    values = {}
+    for table, key, name, scale in SPIRAL_KEYS:
+        entries = data.get(table, {})
+        if not isinstance(entries, dict) or key not in entries:
+            continue
+        value = entries[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SpecError(f"{path} [{table}]: '{key}' must be a number, not {value!r}")
+        values[name] = value * scale
+    known = {key for table, key, _, _ in SPIRAL_KEYS if table == "spiral"}
+    unknown = sorted(set(data.get("spiral", {})) - known)
+    if unknown:
+        raise SpecError(f"{path} [spiral]: unknown keys {', '.join(unknown)}")
+    return values
+
+
+def block_name(path):
+    path = Path(path)
+    block = _read(path).get("block")
+    if not isinstance(block, dict):
+        raise SpecError(f"{path}: needs the table [block]")
+    return _get(block, "name", str, f"{path} [block]")

@@ -1,0 +1,501 @@
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+from scipy import optimize
+
+from slotank import greenhouse
+
+MU0 = 4e-7 * math.pi
+EPSILON0 = 8.8541878128e-12
+OXIDE_PERMITTIVITY = 4.1
+SILICON_PERMITTIVITY = 11.9
+TAN_EIGHTH = math.tan(math.pi / 8)
+
+# the kit's typical interconnect stack, in um and ohm
+TOPMETAL2_THICKNESS = 3.0
+TOPMETAL1_THICKNESS = 2.0
+TOPMETAL2_HEIGHT = 11.63
+TOPMETAL1_HEIGHT = 6.83
+TOPVIA2_OHM = 1.1
+
+# temperature coefficients of sheet resistance, per kelvin from 27 C
+TOPMETAL2_TC = 3.8e-3
+TOPMETAL1_TC = 3.7e-3
+NOMINAL_TEMPERATURE = 27.0
+
+# the substrate under the marker has no p-well, so its bulk resistivity applies
+SUBSTRATE_OHM_M = 0.5
+
+# substrate depth that carries the displacement and conduction currents,
+# an assumed figure: the substrate loss is small next to the metal loss at 2.4 GHz
+SUBSTRATE_DEPTH = 100.0
+
+# layout rules in um
+TOPMETAL2_MIN_WIDTH = 2.0
+TOPMETAL2_MIN_SPACE = 2.0
+TOPMETAL1_MIN_WIDTH = 1.64
+TOPMETAL1_MIN_SPACE = 1.64
+MAX_WIDTH = 30.0
+TOPVIA2_SIZE = 0.9
+TOPVIA2_SPACE = 1.06
+TOPVIA2_ENCLOSURE = 0.5
+
+# w, s and d are kept on twice the 5 nm grid so that the drawing stays symmetric about its axis
+GRID = 0.01
+
+# the kit's LVS deck reads these turn counts back correctly, and three turns with w, s and d off by 30 %
+TURNS = (2, 4)
+
+# current-sheet coefficients for octagons
+MOHAN_OCTAGON = (1.07, 2.29, 0.0, 0.19)
+
+# feed lines from the outer turn to the LA and LB pins, in um
+FEED = 30.0
+
+# the ladder's skin resistor follows its temperature through a quadratic coefficient fitted
+# at the nominal temperature and at the ends of the kit's model temperature range
+FIT_TEMPERATURES = (-40.0, 125.0)
+
+# reactance of the ladder's skin inductor at the fit frequency over the skin resistance added there,
+# large enough that the branch still fits when the skin resistance doubles
+SKIN_REACTANCE = 4.0
+
+# a spiral must stay inductive up to this multiple of f0, so that its L at f0 is set by the winding
+# and not by its own capacitance
+RESONANCE_MARGIN = 3.0
+
+
+class SpiralError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    temperature: float
+    rsh_topmetal2: float
+    rsh_topmetal1: float
+
+    def sheet_topmetal2(self):
+        return self.rsh_topmetal2 * (1 + TOPMETAL2_TC * (self.temperature - NOMINAL_TEMPERATURE))
+
+    def sheet_topmetal1(self):
+        return self.rsh_topmetal1 * (1 + TOPMETAL1_TC * (self.temperature - NOMINAL_TEMPERATURE))
+
+    def via(self):
+        # the vias take the temperature coefficient of TopMetal1
+        return TOPVIA2_OHM * (1 + TOPMETAL1_TC * (self.temperature - NOMINAL_TEMPERATURE))
+
+
+@dataclass(frozen=True)
+class Piece:
+    start: tuple
+    end: tuple
+    layer: str
+
+    @property
+    def length(self):
+        return math.dist(self.start, self.end)
+
+
+def _finite_positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SpiralError(f"{name} must be a positive number, not {value!r}")
+
+
+def check_turns(turns):
+    if turns == 3:
+        raise SpiralError(
+            "3 turns are refused: the kit's LVS deck reads a 3-turn spiral back with w, s and d off by 30 % or more"
+        )
+    if turns not in TURNS:
+        raise SpiralError(f"{turns} turns: only {' and '.join(map(str, TURNS))} turns are read back by the kit's LVS deck")
+
+
+def via_count(width):
+    """TopVia2 cuts on a side of a square array across a line of this width."""
+    # a width on the grid that fits exactly must not round down
+    return math.floor((width - 2 * TOPVIA2_ENCLOSURE + TOPVIA2_SPACE) / (TOPVIA2_SIZE + TOPVIA2_SPACE) + 1e-6)
+
+
+def skin_factor(frequency, sheet, thickness):
+    """Rs(f)/Rdc of a line of this sheet resistance and thickness (um), equation B.12 of the thesis."""
+    corner = sheet / (thickness * 1e-6 * math.pi * MU0)
+    ratio = frequency / corner
+    return math.sqrt(ratio + 1 / (1 + ratio))
+
+
+def bar_inductance(length, width, thickness):
+    """Partial self inductance of a straight rectangular bar, dimensions in um."""
+    size = width + thickness
+    return MU0 / (2 * math.pi) * length * 1e-6 * (math.log(2 * length / size) + 0.50049 + size / (3 * length))
+
+
+def parallel_mutual(length, distance):
+    """Mutual inductance of two equal, aligned parallel filaments, in um."""
+    ratio = length / distance
+    return MU0 / (2 * math.pi) * length * 1e-6 * (
+        math.log(ratio + math.sqrt(1 + ratio**2)) - math.sqrt(1 + 1 / ratio**2) + 1 / ratio
+    )
+
+
+@dataclass(frozen=True)
+class Spiral:
+    """Symmetric centre-tapped octagon, dimensions in um, d the inner diameter."""
+
+    turns: int
+    width: float
+    spacing: float
+    diameter: float
+    feed: float = FEED
+
+    def __post_init__(self):
+        check_turns(self.turns)
+        for name in ("width", "spacing", "diameter", "feed"):
+            _finite_positive(name, getattr(self, name))
+        for layer, width, space in (
+            ("TopMetal2", TOPMETAL2_MIN_WIDTH, TOPMETAL2_MIN_SPACE),
+            ("TopMetal1", TOPMETAL1_MIN_WIDTH, TOPMETAL1_MIN_SPACE),
+        ):
+            if self.width < width:
+                raise SpiralError(f"width {self.width} um is below the {layer} minimum of {width} um")
+            if self.spacing < space:
+                raise SpiralError(f"spacing {self.spacing} um is below the {layer} minimum of {space} um")
+        if self.width > MAX_WIDTH:
+            raise SpiralError(f"width {self.width} um is above {MAX_WIDTH} um, where TopMetal2 needs slits")
+        room = 3 * self.width + 2 * self.spacing
+        if (self.diameter + self.width) * TAN_EIGHTH < room:
+            raise SpiralError(
+                f"inner diameter {self.diameter} um leaves no room on the inner side for a crossing of {room:g} um"
+            )
+
+    @property
+    def pitch(self):
+        return self.width + self.spacing
+
+    @property
+    def outer(self):
+        return self.diameter + 2 * self.turns * self.width + 2 * (self.turns - 1) * self.spacing
+
+    @property
+    def crossings(self):
+        return self.turns - 1
+
+    def ring_diameter(self, ring):
+        """Centreline diameter of a turn, counted from the inside."""
+        return self.diameter + self.width + 2 * ring * self.pitch
+
+    def lengths(self):
+        """Centreline lengths on TopMetal2 and TopMetal1, and the number of TopVia2 arrays in the path."""
+        n = self.turns
+        rings = 8 * TAN_EIGHTH * (n * (self.diameter + self.width) + n * (n - 1) * self.pitch)
+
+        # each crossing and the feed gap take a pitch out of two ring sides
+        cut = 2 * n * self.pitch
+        diagonal = math.sqrt(2) * self.pitch
+        topmetal2 = rings - cut + self.crossings * diagonal + 2 * self.feed
+        topmetal1 = self.crossings * diagonal
+        arrays = 2 * self.crossings + 2
+        return topmetal2, topmetal1, arrays
+
+    def tap_length(self):
+        return self.feed + self.crossings * self.pitch
+
+    def gaps(self, ring):
+        """Half-widths of the openings in a turn's top and bottom sides."""
+        n = self.turns
+        top = bottom = 0.0
+        half = self.pitch / 2
+
+        # the crossing inward of turn k lies at the top when n - 1 - k is even
+        for inner in (ring, ring + 1):
+            if 1 <= inner <= n - 1:
+                if (n - 1 - inner) % 2 == 0:
+                    top = half
+                else:
+                    bottom = half
+        if ring == n - 1:
+            bottom = self.pitch
+        return top, bottom
+
+    def half_turn(self, ring, side):
+        """Centreline pieces of one half of a turn, left halves upward and right halves downward."""
+        radius = self.ring_diameter(ring) / 2
+        corner = radius * TAN_EIGHTH
+        top, bottom = self.gaps(ring)
+        x = -1 if side == "left" else 1
+        points = [
+            (x * bottom, -radius),
+            (x * corner, -radius),
+            (x * radius, -corner),
+            (x * radius, corner),
+            (x * corner, radius),
+            (x * top, radius),
+        ]
+        if side == "right":
+            points.reverse()
+        return [Piece(a, b, "TopMetal2") for a, b in zip(points, points[1:])]
+
+    def path(self):
+        """Centreline pieces from LA to LB in the order the current flows, all turning clockwise."""
+        n = self.turns
+        outer = self.ring_diameter(n - 1) / 2
+        inward = [(ring, "left" if (n - 1 - ring) % 2 == 0 else "right") for ring in range(n - 1, -1, -1)]
+        outward = [(ring, "right" if side == "left" else "left") for ring, side in reversed(inward)]
+
+        # inward diagonals stay on TopMetal2 and outward ones pass under on TopMetal1
+        pieces = [Piece((-self.pitch, -outer - self.feed), (-self.pitch, -outer), "TopMetal2")]
+        for halves, layer in ((inward, "TopMetal2"), (outward, "TopMetal1")):
+            for ring, side in halves:
+                turn = self.half_turn(ring, side)
+                if pieces[-1].end != turn[0].start:
+                    pieces.append(Piece(pieces[-1].end, turn[0].start, layer))
+                pieces.extend(turn)
+        pieces.append(Piece((self.pitch, -outer), (self.pitch, -outer - self.feed), "TopMetal2"))
+        return pieces
+
+    def segments(self):
+        """The path as bars at the middle height of their metal, for the Greenhouse sum."""
+        found = []
+        for piece in self.path():
+            if piece.layer == "TopMetal2":
+                height, thickness = TOPMETAL2_HEIGHT, TOPMETAL2_THICKNESS
+            else:
+                height, thickness = TOPMETAL1_HEIGHT, TOPMETAL1_THICKNESS
+            middle = height + thickness / 2
+            found.append(greenhouse.Segment((*piece.start, middle), (*piece.end, middle), self.width, thickness))
+        return found
+
+    def series_inductance(self):
+        """Current-sheet inductance of the winding plus the two feed lines, in henries."""
+        c1, c2, c3, c4 = MOHAN_OCTAGON
+        n = self.turns
+        average = (self.outer + self.diameter) / 2
+        fill = (self.outer - self.diameter) / (self.outer + self.diameter)
+        winding = MU0 * n**2 * average * 1e-6 * c1 / 2 * (math.log(c2 / fill) + c3 * fill + c4 * fill**2)
+
+        # the feeds carry opposite currents
+        feed = 2 * (bar_inductance(self.feed, self.width, TOPMETAL2_THICKNESS) - parallel_mutual(self.feed, 2 * self.pitch))
+        return winding + feed
+
+    def resistances(self, corner):
+        """DC resistance of TopMetal2, TopMetal1 and the vias in the path, in ohm."""
+        topmetal2, topmetal1, arrays = self.lengths()
+        cuts = via_count(self.width) ** 2
+        return (
+            corner.sheet_topmetal2() * topmetal2 / self.width,
+            corner.sheet_topmetal1() * topmetal1 / self.width,
+            arrays * corner.via() / cuts,
+        )
+
+    def dc_resistance(self, corner):
+        return sum(self.resistances(corner))
+
+    def series_resistance(self, frequency, corner):
+        """Closed-form Rs(f) of the winding and feeds, skin effect included."""
+        topmetal2, topmetal1, vias = self.resistances(corner)
+        return (
+            topmetal2 * skin_factor(frequency, corner.sheet_topmetal2(), TOPMETAL2_THICKNESS)
+            + topmetal1 * skin_factor(frequency, corner.sheet_topmetal1(), TOPMETAL1_THICKNESS)
+            + vias
+        )
+
+    def tap_resistance(self, corner):
+        return corner.sheet_topmetal2() * self.tap_length() / self.width
+
+    def shunt(self):
+        """Oxide capacitance, substrate capacitance and substrate conductance under the whole path, and Cs."""
+        topmetal2, topmetal1, _ = self.lengths()
+        area = (topmetal2 + topmetal1) * self.width * 1e-12
+        oxide = EPSILON0 * OXIDE_PERMITTIVITY * area / (TOPMETAL2_HEIGHT * 1e-6)
+        substrate_c = EPSILON0 * SILICON_PERMITTIVITY * area / (SUBSTRATE_DEPTH * 1e-6)
+        substrate_g = area / (SUBSTRATE_OHM_M * SUBSTRATE_DEPTH * 1e-6)
+        between = TOPMETAL2_HEIGHT - TOPMETAL1_HEIGHT - TOPMETAL1_THICKNESS
+        overlap = EPSILON0 * OXIDE_PERMITTIVITY * self.crossings * (self.width * 1e-6) ** 2 / (between * 1e-6)
+        return oxide, substrate_c, substrate_g, overlap
+
+    def differential_impedance(self, frequency, corner, lscale=1.0):
+        """Impedance from la to lb with the centre tap and the substrate node grounded."""
+        omega = 2 * math.pi * frequency
+        series = (self.series_resistance(frequency, corner) + 1j * omega * lscale * self.series_inductance()) / 2
+        oxide, substrate_c, substrate_g, overlap = self.shunt()
+
+        # double pi: a quarter of the shunt at each end and half at the centre
+        def leg(share):
+            to_oxide = 1j * omega * oxide * share
+            to_ground = substrate_g * share + 1j * omega * substrate_c * share
+            return to_oxide * to_ground / (to_oxide + to_ground)
+
+        # nodes la, middle, lb; lc is the middle through the tap lead
+        tap = self.tap_resistance(corner)
+        admittance = np.zeros((3, 3), dtype=complex)
+        for a, b, y in ((0, 1, 1 / series), (1, 2, 1 / series), (0, 2, 1j * omega * overlap)):
+            admittance[a, a] += y
+            admittance[b, b] += y
+            admittance[a, b] -= y
+            admittance[b, a] -= y
+        admittance[0, 0] += leg(0.25)
+        admittance[2, 2] += leg(0.25)
+        admittance[1, 1] += leg(0.5) + 1 / tap
+        voltages = np.linalg.solve(admittance, np.array([1.0, 0.0, -1.0], dtype=complex))
+        return complex(voltages[0] - voltages[2])
+
+    def inductance(self, frequency, corner, lscale=1.0):
+        return self.differential_impedance(frequency, corner, lscale).imag / (2 * math.pi * frequency)
+
+    def resistance(self, frequency, corner):
+        return self.differential_impedance(frequency, corner).real
+
+    def quality(self, frequency, corner):
+        impedance = self.differential_impedance(frequency, corner)
+        return impedance.imag / impedance.real
+
+    def self_resonance(self, corner, highest=1e12):
+        """First frequency where the differential reactance turns capacitive, or None below highest."""
+        grid = np.geomspace(1e8, highest, 400)
+        reactance = [self.differential_impedance(f, corner).imag for f in grid]
+        for low, high, x_low, x_high in zip(grid, grid[1:], reactance, reactance[1:]):
+            if x_low > 0 >= x_high:
+                return optimize.brentq(lambda f: self.differential_impedance(f, corner).imag, low, high, rtol=1e-9)
+        return None
+
+
+@dataclass(frozen=True)
+class Ladder:
+    """Fixed R-L ladder of the whole winding: r0 + j w l0 + (r1 || j w l1)."""
+
+    r0: float
+    l0: float
+    r1: float
+    l1: float
+
+    def impedance(self, frequency):
+        omega = 2 * math.pi * frequency
+        parallel = self.r1 * 1j * omega * self.l1 / (self.r1 + 1j * omega * self.l1)
+        return self.r0 + 1j * omega * self.l0 + parallel
+
+
+def ladder(spiral, corner, fit, lscale=1.0):
+    """Ladder of inductor3 at the corner: exact at DC, and at the fit frequency at the nominal and fit temperatures.
+
+    ngspice turns any element whose value holds the temperature into a noiseless behavioural source,
+    so the inductors are fixed and only the resistors follow the temperature, through coefficients.
+    """
+    def skin_excess(temperature):
+        at = replace(corner, temperature=temperature)
+        return spiral.series_resistance(fit, at) - spiral.dc_resistance(at)
+
+    def branch(excess):
+        return reactance * (reactance - math.sqrt(reactance**2 - 4 * excess**2)) / (2 * excess)
+
+    nominal = skin_excess(NOMINAL_TEMPERATURE)
+    reactance = SKIN_REACTANCE * nominal
+    resistance = branch(nominal)
+
+    # quadratic coefficients through the colder and hotter fit temperatures
+    colder, hotter = (temperature - NOMINAL_TEMPERATURE for temperature in FIT_TEMPERATURES)
+    cold, hot = (branch(skin_excess(temperature)) / resistance - 1 for temperature in FIT_TEMPERATURES)
+    determinant = colder * hotter**2 - colder**2 * hotter
+    linear = (cold * hotter**2 - hot * colder**2) / determinant
+    square = (colder * hot - hotter * cold) / determinant
+
+    omega = 2 * math.pi * fit
+    offset = corner.temperature - NOMINAL_TEMPERATURE
+    branch_reactance = reactance * resistance**2 / (resistance**2 + reactance**2)
+    return Ladder(
+        r0=spiral.dc_resistance(corner),
+        l0=lscale * spiral.series_inductance() - branch_reactance / omega,
+        r1=resistance * (1 + linear * offset + square * offset**2),
+        l1=reactance / omega,
+    )
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def solve_diameter(turns, width, spacing, inductance, frequency, corner, outer_max, feed=FEED):
+    """Spiral on the grid whose inductance at the frequency meets the target, or None and the reason."""
+
+    def effective(diameter):
+        return Spiral(turns, width, spacing, diameter, feed).inductance(frequency, corner)
+
+    smallest = snap((3 * width + 2 * spacing) / TAN_EIGHTH - width + GRID)
+    largest = snap(outer_max - 2 * turns * width - 2 * (turns - 1) * spacing - GRID / 2)
+    if largest <= smallest or Spiral(turns, width, spacing, largest, feed).series_inductance() < inductance:
+        return None, "bound"
+    if effective(smallest) > inductance:
+        return None, "small"
+
+    # the inductance at the frequency rises with d up to the self-resonance, where it changes sign
+    diameters = np.linspace(smallest, largest, 48)
+    values = [effective(diameter) for diameter in diameters]
+    for low, high, at_low, at_high in zip(diameters, diameters[1:], values, values[1:]):
+        if at_high <= 0:
+            break
+        if at_low <= inductance <= at_high:
+            diameter = snap(optimize.brentq(lambda d: effective(d) - inductance, low, high, xtol=1e-7))
+            spiral = Spiral(turns, width, spacing, diameter, feed)
+            if abs(spiral.inductance(frequency, corner) / inductance - 1) > 1e-3:
+                return None, "resonance"
+            if spiral.differential_impedance(RESONANCE_MARGIN * frequency, corner).imag <= 0:
+                return None, "resonance"
+            return spiral, None
+    return None, "resonance"
+
+
+@dataclass(frozen=True)
+class Synthesis:
+    spiral: Spiral
+    inductance: float
+    quality: float
+    self_resonance: float
+
+
+def synthesise(inductance, frequency, outer_max, corner, turns=TURNS, feed=FEED):
+    """Geometry of the highest Q at the frequency and corner for the target inductance within the outer diameter."""
+    for name, value in (("inductance", inductance), ("frequency", frequency), ("outer diameter bound", outer_max)):
+        _finite_positive(name, value)
+    for count in turns:
+        check_turns(count)
+
+    best = None
+    reasons = set()
+
+    def consider(count, width, spacing):
+        nonlocal best
+        spiral, reason = solve_diameter(count, width, spacing, inductance, frequency, corner, outer_max, feed)
+        if spiral is None:
+            reasons.add(reason)
+            return
+        quality = spiral.quality(frequency, corner)
+        if best is None or quality > best.quality:
+            best = Synthesis(spiral, spiral.inductance(frequency, corner), quality, None)
+
+    # coarse search, then the grid around the best
+    for count in turns:
+        for width in np.arange(TOPMETAL2_MIN_WIDTH, MAX_WIDTH + 1e-9, 1.0):
+            for spacing in (TOPMETAL2_MIN_SPACE, 3.0, 4.0):
+                consider(count, float(width), spacing)
+    if best is not None:
+        for step in (0.25, 0.05, GRID):
+            centre = best.spiral
+            for width in np.arange(centre.width - 4 * step, centre.width + 4.5 * step, step):
+                width = snap(width)
+                if TOPMETAL2_MIN_WIDTH <= width <= MAX_WIDTH:
+                    consider(centre.turns, width, centre.spacing)
+
+    counts = " or ".join(map(str, turns))
+    if best is None and "resonance" in reasons:
+        raise SpiralError(
+            f"every spiral of {counts} turns that reaches {inductance * 1e9:g} nH within {outer_max:g} um "
+            f"self-resonates below {RESONANCE_MARGIN:g} times {frequency / 1e9:g} GHz"
+        )
+    if best is None and "small" in reasons:
+        raise SpiralError(f"{inductance * 1e9:g} nH is below the smallest spiral of {counts} turns that the rules allow")
+    if best is None:
+        raise SpiralError(
+            f"no spiral of {counts} turns reaches {inductance * 1e9:g} nH within an outer diameter of {outer_max:g} um"
+        )
+    return replace(best, self_resonance=best.spiral.self_resonance(corner))
