@@ -2,6 +2,8 @@ from pathlib import Path
 
 import jinja2
 
+from slotank import inductor3
+
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 
@@ -20,6 +22,7 @@ def views(spec):
     return {
         f"cells/{cell}.spice": "tank2g4_negm.spice.j2",
         f"layout/{cell}.tcl": "tank2g4_negm.tcl.j2",
+        "models/inductor3.lib": "inductor3.lib.j2",
     }
 
 
@@ -40,6 +43,7 @@ def render(spec, out_root):
             patterns=spec.negm.row_patterns(),
             spec_path=spec_path.as_posix(),
             script_path=relative,
+            **inductor3.context(spec.f0_ghz * 1e9),
         )
         path = out_root / relative
         path.parent.mkdir(parents=True, exist_ok=True)
