@@ -4,7 +4,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from slotank import cli, measure, ngspice, spiral
+from slotank import cli, measure, ngspice, render, spec as specs, spiral
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,7 +23,7 @@ def tank2g4(corners):
     return spiral.synthesise(2.4e-9, FREQUENCY, 350.0, corners["tt"]).spiral
 
 
-def render(root, template, **values):
+def deck(root, template, **values):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(root / "tests" / "cases"), undefined=jinja2.StrictUndefined
     )
@@ -31,7 +31,7 @@ def render(root, template, **values):
 
 
 def alone(root, folder, drawn, corner, lscale=None, sweep=False):
-    deck = render(
+    text = deck(
         root,
         "inductor3_alone.sp.j2",
         corner=corner.name,
@@ -46,8 +46,15 @@ def alone(root, folder, drawn, corner, lscale=None, sweep=False):
         frequency=FREQUENCY,
         sweep=sweep,
     )
-    output = ngspice.run(deck, folder)
+    output = ngspice.run(text, folder)
     return ngspice.figures(output, ["dc_r", "low_r", "f0_r", "f0_x", "noise_v2"], folder)
+
+
+def test_committed_library_equals_a_fresh_render(root, tmp_path):
+    # signoff's rebuilt check reads every .lib as Liberty, so this comparison stands in for it
+    render.render(specs.load(root / "specs" / "tank2g4.toml"), tmp_path)
+    fresh = (tmp_path / "models" / "inductor3.lib").read_text()
+    assert fresh == (root / "models" / "inductor3.lib").read_text()
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_hot", "ff_cold"])
@@ -127,7 +134,7 @@ def tank(root, folder, drawn, corner, analyses):
     omega = 2 * math.pi * FREQUENCY
     capacitance = -admittance.imag / omega
     gneg = admittance.real - omega * capacitance / 25
-    deck = render(
+    text = deck(
         root,
         "inductor3_tank.sp.j2",
         corner=corner.name,
@@ -148,7 +155,7 @@ def tank(root, folder, drawn, corner, analyses):
         late=23e-9,
         window=2e-9,
     )
-    output = ngspice.run(deck, folder)
+    output = ngspice.run(text, folder)
     result = {}
     if "ac" in analyses:
         frequency, value = ngspice.complex_table(folder / "peak.txt")
