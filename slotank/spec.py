@@ -125,25 +125,29 @@ TARGET_KEYS = (
 )
 
 
-def load_targets(path):
-    """Solver inputs present in the spec's [block] and [tank] tables, in SI units."""
+def _numbers(path, keys, checked):
+    """Values of the keys present in the spec, scaled, with unknown keys of the checked table refused."""
     path = Path(path)
     data = _read(path)
-
-    targets = {}
-    for table, key, field, scale in TARGET_KEYS:
-        values = data.get(table, {})
-        if not isinstance(values, dict) or key not in values:
+    found = {}
+    for table, key, name, scale in keys:
+        entries = data.get(table, {})
+        if not isinstance(entries, dict) or key not in entries:
             continue
-        value = values[key]
+        value = entries[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SpecError(f"{path} [{table}]: '{key}' must be a number, not {value!r}")
-        targets[field] = value * scale
-    known = {key for table, key, _, _ in TARGET_KEYS if table == "tank"}
-    unknown = sorted(set(data.get("tank", {})) - known)
+        found[name] = value * scale
+    known = {key for table, key, _, _ in keys if table == checked}
+    unknown = sorted(set(data.get(checked, {})) - known)
     if unknown:
-        raise SpecError(f"{path} [tank]: unknown keys {', '.join(unknown)}")
-    return targets
+        raise SpecError(f"{path} [{checked}]: unknown keys {', '.join(unknown)}")
+    return found
+
+
+def load_targets(path):
+    """Solver inputs present in the spec's [block] and [tank] tables, in SI units."""
+    return _numbers(path, TARGET_KEYS, "tank")
 
 
 @dataclass(frozen=True)
@@ -195,22 +199,7 @@ SPIRAL_KEYS = (
 
 def load_spiral(path):
     """Spiral target values present in the spec, in H, Hz and um."""
-    path = Path(path)
-    data = _read(path)
-    values = {}
-    for table, key, name, scale in SPIRAL_KEYS:
-        entries = data.get(table, {})
-        if not isinstance(entries, dict) or key not in entries:
-            continue
-        value = entries[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise SpecError(f"{path} [{table}]: '{key}' must be a number, not {value!r}")
-        values[name] = value * scale
-    known = {key for table, key, _, _ in SPIRAL_KEYS if table == "spiral"}
-    unknown = sorted(set(data.get("spiral", {})) - known)
-    if unknown:
-        raise SpecError(f"{path} [spiral]: unknown keys {', '.join(unknown)}")
-    return values
+    return _numbers(path, SPIRAL_KEYS, "spiral")
 
 
 def block_name(path):

@@ -1,6 +1,5 @@
 import math
 
-import jinja2
 import pytest
 
 from slotank import equations, measure, ngspice
@@ -15,12 +14,9 @@ POINTS = {
 CCOR = 6e-12
 
 
-def simulate(root, folder, name, solution, highpass):
+def simulate(cases, folder, name, solution, highpass):
     targets = solution.targets
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(root / "tests" / "cases"), undefined=jinja2.StrictUndefined
-    )
-    deck = environment.get_template(TEMPLATE).render(
+    deck = cases.get_template(TEMPLATE).render(
         name=name,
         highpass=highpass,
         l=targets.l,
@@ -51,9 +47,9 @@ def check_resonance(solution, f0, q):
 
 
 @pytest.mark.parametrize("name", POINTS)
-def test_tank_without_highpass(root, tmp_path, name):
+def test_tank_without_highpass(cases, tmp_path, name):
     solution = equations.solve(POINTS[name])
-    f0, peak, q, low = simulate(root, tmp_path, name, solution, highpass=False)
+    f0, peak, q, low = simulate(cases, tmp_path, name, solution, highpass=False)
     check_resonance(solution, f0, q)
     assert 20 * math.log10(peak / solution.gain_f0_uncorrected) == pytest.approx(0, abs=0.1)
 
@@ -63,9 +59,9 @@ def test_tank_without_highpass(root, tmp_path, name):
 
 
 @pytest.mark.parametrize("name", POINTS)
-def test_tank_with_highpass(root, tmp_path, name):
+def test_tank_with_highpass(cases, tmp_path, name):
     solution = equations.solve(POINTS[name])
-    f0, peak, q, low = simulate(root, tmp_path, name, solution, highpass=True)
+    f0, peak, q, low = simulate(cases, tmp_path, name, solution, highpass=True)
     check_resonance(solution, f0, q)
     assert 20 * math.log10(peak / solution.gain_f0) == pytest.approx(0, abs=0.1)
     rejection = 20 * math.log10(peak / low)

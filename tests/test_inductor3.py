@@ -1,7 +1,6 @@
 import math
 from pathlib import Path
 
-import jinja2
 import pytest
 
 from slotank import cli, measure, ngspice, render, spec as specs, spiral
@@ -23,17 +22,9 @@ def tank2g4(corners):
     return spiral.synthesise(2.4e-9, FREQUENCY, 350.0, corners["tt"]).spiral
 
 
-def deck(root, template, **values):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(root / "tests" / "cases"), undefined=jinja2.StrictUndefined
-    )
-    return environment.get_template(template).render(library=root / "models" / "inductor3.lib", **values)
-
-
-def alone(root, folder, drawn, corner, lscale=None, sweep=False):
-    text = deck(
-        root,
-        "inductor3_alone.sp.j2",
+def deck(cases, template, drawn, corner, **values):
+    return cases.get_template(template).render(
+        library=ROOT / "models" / "inductor3.lib",
         corner=corner.name,
         rsh2=corner.rsh_topmetal2,
         rsh1=corner.rsh_topmetal1,
@@ -42,6 +33,16 @@ def alone(root, folder, drawn, corner, lscale=None, sweep=False):
         w=drawn.width,
         s=drawn.spacing,
         d=drawn.diameter,
+        **values,
+    )
+
+
+def alone(cases, folder, drawn, corner, lscale=None, sweep=False):
+    text = deck(
+        cases,
+        "inductor3_alone.sp.j2",
+        drawn,
+        corner,
         lscale=lscale,
         frequency=FREQUENCY,
         sweep=sweep,
@@ -59,10 +60,10 @@ def test_committed_library_equals_a_fresh_render(root, tmp_path):
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_hot", "ff_cold"])
 @pytest.mark.parametrize("which", ["tank2g4", "four turns"])
-def test_subcircuit_holds_the_model(root, tmp_path, corners, tank2g4, which, corner_name):
+def test_subcircuit_holds_the_model(cases, tmp_path, corners, tank2g4, which, corner_name):
     drawn = tank2g4 if which == "tank2g4" else FOUR_TURNS
     corner = corners[corner_name]
-    found = alone(root, tmp_path, drawn, corner)
+    found = alone(cases, tmp_path, drawn, corner)
 
     inductance = found["f0_x"] / (2 * math.pi * FREQUENCY)
     assert inductance == pytest.approx(drawn.inductance(FREQUENCY, corner), rel=0.01)
@@ -71,47 +72,47 @@ def test_subcircuit_holds_the_model(root, tmp_path, corners, tank2g4, which, cor
     assert found["dc_r"] == pytest.approx(drawn.dc_resistance(corner), rel=0.01)
 
 
-def test_subcircuit_between_the_fit_temperatures(root, tmp_path, tank2g4):
+def test_subcircuit_between_the_fit_temperatures(cases, tmp_path, tank2g4):
     warm = spiral.Corner("warm", 85.0, 0.011, 0.018)
-    found = alone(root, tmp_path, tank2g4, warm)
+    found = alone(cases, tmp_path, tank2g4, warm)
     assert found["f0_r"] == pytest.approx(tank2g4.resistance(FREQUENCY, warm), rel=0.01)
     assert found["dc_r"] == pytest.approx(tank2g4.dc_resistance(warm), rel=0.01)
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
-def test_subcircuit_noise_is_thermal(root, tmp_path, corners, tank2g4, corner_name):
+def test_subcircuit_noise_is_thermal(cases, tmp_path, corners, tank2g4, corner_name):
     # Nyquist: every resistor at one temperature gives 4kT Re(Z) across the port,
     # which fails if a resistor has become a noiseless behavioural source
     corner = corners[corner_name]
-    found = alone(root, tmp_path, tank2g4, corner)
+    found = alone(cases, tmp_path, tank2g4, corner)
     kelvin = corner.temperature + 273.15
     assert found["noise_v2"] == pytest.approx(4 * 1.380649e-23 * kelvin * found["f0_r"], rel=0.01)
 
 
-def test_subcircuit_dc_resistance_by_hand(root, tmp_path, corners):
+def test_subcircuit_dc_resistance_by_hand(cases, tmp_path, corners):
     # the planned spiral's squares and vias, counted by hand in test_spiral.py
     by_hand = {
         "tt": 132.292 * 0.011 + 1.6028 * 0.018 + 4 * 1.1 / 49,
         "ss_hot": 132.292 * 0.019900 + 1.6028 * 0.028615 + 4 * 1.49886 / 49,
     }
     for name, resistance in by_hand.items():
-        found = alone(root, tmp_path / name, PLANNED, corners[name])
+        found = alone(cases, tmp_path / name, PLANNED, corners[name])
         assert found["dc_r"] == pytest.approx(resistance, rel=0.01)
 
 
 @pytest.mark.parametrize("lscale", [0.95, 1.05])
-def test_lscale_scales_the_inductance(root, tmp_path, corners, tank2g4, lscale):
+def test_lscale_scales_the_inductance(cases, tmp_path, corners, tank2g4, lscale):
     corner = corners["tt"]
-    found = alone(root, tmp_path, tank2g4, corner, lscale=lscale)
+    found = alone(cases, tmp_path, tank2g4, corner, lscale=lscale)
     inductance = found["f0_x"] / (2 * math.pi * FREQUENCY)
     assert inductance == pytest.approx(tank2g4.inductance(FREQUENCY, corner, lscale), rel=0.01)
     assert inductance / tank2g4.inductance(FREQUENCY, corner) == pytest.approx(lscale, abs=0.005)
     assert found["f0_r"] == pytest.approx(tank2g4.resistance(FREQUENCY, corner), rel=0.01)
 
 
-def test_self_resonance_in_the_subcircuit(root, tmp_path, corners, tank2g4):
+def test_self_resonance_in_the_subcircuit(cases, tmp_path, corners, tank2g4):
     corner = corners["tt"]
-    alone(root, tmp_path, tank2g4, corner, sweep=True)
+    alone(cases, tmp_path, tank2g4, corner, sweep=True)
     frequency, impedance = ngspice.complex_table(tmp_path / "sweep.txt")
     reactance = impedance.imag
     crossings = [index for index in range(len(reactance) - 1) if reactance[index] > 0 >= reactance[index + 1]]
@@ -122,30 +123,24 @@ def test_self_resonance_in_the_subcircuit(root, tmp_path, corners, tank2g4):
     assert resonance == pytest.approx(tank2g4.self_resonance(corner), rel=0.01)
 
 
-def test_synthesis_meets_the_target_in_the_subcircuit(root, tmp_path, corners, tank2g4):
+def test_synthesis_meets_the_target_in_the_subcircuit(cases, tmp_path, corners, tank2g4):
     assert tank2g4.turns in (2, 4)
-    found = alone(root, tmp_path, tank2g4, corners["tt"])
+    found = alone(cases, tmp_path, tank2g4, corners["tt"])
     assert found["f0_x"] / (2 * math.pi * FREQUENCY) == pytest.approx(2.4e-9, rel=0.05)
 
 
-def tank(root, folder, drawn, corner, analyses):
+def tank(cases, folder, drawn, corner, analyses):
     # C resonates with the spiral's L at f0, and gneg leaves Q at 25
     admittance = 1 / drawn.differential_impedance(FREQUENCY, corner)
     omega = 2 * math.pi * FREQUENCY
     capacitance = -admittance.imag / omega
     gneg = admittance.real - omega * capacitance / 25
     text = deck(
-        root,
+        cases,
         "inductor3_tank.sp.j2",
-        corner=corner.name,
+        drawn,
+        corner,
         analyses=analyses,
-        rsh2=corner.rsh_topmetal2,
-        rsh1=corner.rsh_topmetal1,
-        temperature=corner.temperature,
-        turns=drawn.turns,
-        w=drawn.width,
-        s=drawn.spacing,
-        d=drawn.diameter,
         c=capacitance,
         gneg=gneg,
         fstart=0.9 * FREQUENCY,
@@ -169,11 +164,11 @@ def tank(root, folder, drawn, corner, analyses):
 
 
 @pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
-def test_kicked_decay_matches_the_ac(root, tmp_path, corners, tank2g4, corner_name):
+def test_kicked_decay_matches_the_ac(cases, tmp_path, corners, tank2g4, corner_name):
     corner = corners[corner_name]
-    from_ac = tank(root, tmp_path / "ac", tank2g4, corner, "ac")
-    alone_tran = tank(root, tmp_path / "tran", tank2g4, corner, "tran")
-    both = tank(root, tmp_path / "both", tank2g4, corner, "ac then tran")
+    from_ac = tank(cases, tmp_path / "ac", tank2g4, corner, "ac")
+    alone_tran = tank(cases, tmp_path / "tran", tank2g4, corner, "tran")
+    both = tank(cases, tmp_path / "both", tank2g4, corner, "ac then tran")
 
     assert from_ac["q"] == pytest.approx(25, rel=0.05)
     assert alone_tran["decay"] == pytest.approx(from_ac["rate"], rel=0.10)
