@@ -9,7 +9,7 @@ def context(fit_hz):
     between = spiral.TOPMETAL2_HEIGHT - spiral.TOPMETAL1_HEIGHT - spiral.TOPMETAL1_THICKNESS
     c1, c2, c3, c4 = spiral.MOHAN_OCTAGON
 
-    # per um of width and length, so that the expressions multiply by an area in m2 or um2
+    # oxide and substrate per square metre of path, and the crossing overlap per square micrometre
     return {
         "fit_hz": fit_hz,
         "feed_um": spiral.FEED,
