@@ -1,0 +1,296 @@
+import dataclasses
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from slotank import gmid, ngspice, spec
+from slotank.gmid import CharacteriseError
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+
+# a corner of no limits file, for the tests that sweep afresh
+WARM = spec.Corner("warm", "tt", 1.2, 60.0, {})
+
+OPERATING_POINT = """operating point of one sg13_lv_nmos
+.lib cornerMOSlv.lib mos_{process}
+.temp {temperature:g}
+Vd d 0 {drain:.9g}
+Vg g 0 {gate:.9g}
+Vs s 0 {source:.9g}
+Vb b 0 {bulk:.9g}
+X1 d g s b sg13_lv_nmos w={width:g}u l={length:g}u ng={fingers}
+.control
+op
+let ids = @n.x1.nsg13_lv_nmos[ids]
+let gm = @n.x1.nsg13_lv_nmos[gm]
+print ids gm
+.endc
+.end
+"""
+
+HEADER = "v-sweep " + " ".join(f"@n.xm.nsg13_lv_nmos[{name}]" for name in gmid.QUANTITIES)
+ROW = " 0.0" + " 1e-06" * len(gmid.QUANTITIES)
+
+
+@pytest.fixture(scope="module")
+def tables():
+    corners = spec.load_corners(ROOT / "signoff" / "tank2g4.limits.toml")
+    return {table.corner.name: table for table in gmid.tables(corners, KIT, ROOT / "build" / "gmid", progress=False)}
+
+
+@pytest.fixture
+def short_grid(monkeypatch):
+    """Two lengths on a coarse grid, which ngspice sweeps in well under a second."""
+    monkeypatch.setattr(gmid, "LENGTHS", (0.13, 0.26))
+    monkeypatch.setattr(gmid, "VGS_STEP", 0.05)
+    monkeypatch.setattr(gmid, "VDS_STEP", 0.3)
+    monkeypatch.setattr(gmid, "VSB_STEP", 0.5)
+    monkeypatch.setattr(gmid, "VOLTAGE_MAX", 1.2)
+    monkeypatch.setattr(gmid, "VSB_MAX", 0.5)
+    monkeypatch.setattr(gmid, "VGS", gmid._axis(0.05, 1.2))
+    monkeypatch.setattr(gmid, "VDS", gmid._axis(0.3, 1.2))
+    monkeypatch.setattr(gmid, "VSB", gmid._axis(0.5, 0.5))
+
+
+def refuse_sweep(corner, length, folder):
+    raise AssertionError(f"swept {corner.name} at L {length:g} um")
+
+
+@pytest.fixture
+def no_sweep(monkeypatch):
+    monkeypatch.setattr(gmid, "sweep", refuse_sweep)
+
+
+def operating_point(folder, corner, length, width, gate, drain, source=0.0, bulk=0.0):
+    """Drain current and gm of one device of 2 um fingers from an .op in ngspice."""
+    deck = OPERATING_POINT.format(
+        process=corner.process,
+        temperature=corner.temperature,
+        length=length,
+        width=width,
+        fingers=round(width / gmid.FINGER_WIDTH),
+        gate=gate,
+        drain=drain,
+        source=source,
+        bulk=bulk,
+    )
+    return ngspice.figures(ngspice.run(deck, folder, kit=True), ["ids", "gm"], folder)
+
+
+def cache_path(cache, corner):
+    return cache / gmid.kit_version(KIT) / f"{gmid.corner_key(corner)}.npz"
+
+
+def on_grid(axis, value):
+    (index,) = np.flatnonzero(np.isclose(axis, value))
+    return index
+
+
+@pytest.mark.parametrize(
+    "name, length, width, vgs, vds, vsb",
+    [
+        ("tt", 0.13, 160, 0.515, 0.885, 0.3),
+        ("ss_hot", 0.13, 160, 0.515, 0.885, 0.3),
+        ("ff_cold", 0.13, 160, 0.305, 0.885, 0.9),
+        ("tt", 0.26, 16, 0.455, 0.3125, 0.45),
+    ],
+)
+def test_lookup_matches_an_operating_point(tables, tmp_path, name, length, width, vgs, vds, vsb):
+    table = tables[name]
+    expected = operating_point(tmp_path / "op", table.corner, length, width, gate=vgs, drain=vds, bulk=-vsb)
+    found = table.device(length, width, vgs, vds, vsb)
+    assert found["ids"] == pytest.approx(expected["ids"], rel=0.02)
+    assert found["gm"] == pytest.approx(expected["gm"], rel=0.02)
+
+
+@pytest.mark.parametrize("name, current", [("tt", 1e-3), ("ss_hot", 1e-3), ("ff_cold", 1e-6)])
+def test_gate_voltage_for_a_current(tables, tmp_path, name, current):
+    table = tables[name]
+    vgs = table.vgs_for(0.13, 160, current, 0.885, 0.3)
+    found = operating_point(tmp_path / "op", table.corner, 0.13, 160, gate=vgs, drain=0.885, bulk=-0.3)
+    assert found["ids"] == pytest.approx(current, rel=0.02)
+
+
+@pytest.mark.parametrize("name, top, bulk", [("tt", 1.2, 0.0), ("ff_cold", 1.0, -0.2)])
+def test_diode_source_for_a_current(tables, tmp_path, name, top, bulk):
+    table = tables[name]
+    source = table.diode(0.26, 40, 0.5e-3, top, bulk)
+    found = operating_point(tmp_path / "op", table.corner, 0.26, 40, gate=top, drain=top, source=source, bulk=bulk)
+    assert found["ids"] == pytest.approx(0.5e-3, rel=0.02)
+
+
+def test_weak_inversion_current_is_interpolated_in_its_logarithm(tables):
+    table = tables["ff_cold"]
+    ids = table.data[gmid.QUANTITIES.index("ids"), gmid.LENGTHS.index(0.13), on_grid(gmid.VSB, 0.0), on_grid(gmid.VDS, 0.6)]
+    below, above = ids[on_grid(gmid.VGS, 0.22)], ids[on_grid(gmid.VGS, 0.23)]
+    geometric = math.sqrt(below * above)
+
+    # at -40 C the current grows 39 % a step, which puts the arithmetic mean 1.4 % above the geometric one
+    assert (below + above) / 2 > 1.01 * geometric
+    assert table.point(0.13, 0.225, 0.6, 0.0)["ids"] == pytest.approx(geometric, rel=0.01)
+
+
+def test_unknown_kit_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="kit 'nokit' is not known"):
+        gmid.kit_version("nokit")
+    with pytest.raises(CharacteriseError, match="kit 'nokit' is not known"):
+        gmid.tables([WARM], "nokit", tmp_path, progress=False)
+    assert not any(tmp_path.iterdir())
+
+
+def test_unknown_process_is_refused_before_any_run(tmp_path):
+    corner = dataclasses.replace(WARM, process="nokit")
+    with pytest.raises(CharacteriseError, match="corner warm: process 'nokit' is not one of tt, ss, ff, sf, fs"):
+        gmid.tables([corner], KIT, tmp_path, progress=False)
+    assert not (tmp_path / "runs").exists()
+
+
+def test_missing_model_file_is_named(tmp_path, monkeypatch):
+    missing = "libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
+    for relative in gmid.KIT_FILES:
+        if relative != missing:
+            (tmp_path / KIT / relative).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(ngspice.pdk_root() / KIT / relative, tmp_path / KIT / relative)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+    with pytest.raises(CharacteriseError, match="model file .*sg13g2_moslv_parm.lib is missing"):
+        gmid.tables([WARM], KIT, tmp_path / "cache", progress=False)
+
+
+def test_garbled_cache_is_refused(tmp_path, no_sweep):
+    path = cache_path(tmp_path, WARM)
+    path.parent.mkdir(parents=True)
+    path.write_bytes(b"\x00\x17 not a table " * 64)
+    with pytest.raises(CharacteriseError, match="cannot read the cached table") as error:
+        gmid.tables([WARM], KIT, tmp_path, progress=False)
+    assert str(path) in str(error.value)
+
+
+def test_cut_off_cache_is_refused(tmp_path, no_sweep):
+    path = cache_path(tmp_path, WARM)
+    path.parent.mkdir(parents=True)
+    np.savez_compressed(path, data=np.ones(1000))
+    path.write_bytes(path.read_bytes()[:200])
+    with pytest.raises(CharacteriseError, match="cannot read the cached table"):
+        gmid.tables([WARM], KIT, tmp_path, progress=False)
+
+
+def test_cache_of_another_format_is_refused(tmp_path, no_sweep):
+    path = cache_path(tmp_path, WARM)
+    path.parent.mkdir(parents=True)
+    with open(path, "wb") as stream:
+        np.save(stream, np.ones(10))
+    with pytest.raises(CharacteriseError, match="cannot read the cached table"):
+        gmid.tables([WARM], KIT, tmp_path, progress=False)
+
+
+def test_repeated_corner_name_is_refused(tmp_path, no_sweep):
+    with pytest.raises(CharacteriseError, match="corner names repeat"):
+        gmid.tables([WARM, WARM], KIT, tmp_path, progress=False)
+
+
+def test_cache_of_the_wrong_shape_is_refused(tmp_path, no_sweep):
+    path = cache_path(tmp_path, WARM)
+    path.parent.mkdir(parents=True)
+    np.savez_compressed(path, data=np.zeros((13, 2, 3, 4, 5)))
+    with pytest.raises(CharacteriseError, match=r"has the shape \(13, 2, 3, 4, 5\)"):
+        gmid.tables([WARM], KIT, tmp_path, progress=False)
+
+
+@pytest.mark.parametrize("old, new", [("Vs s 0 0", "Vs s 0 0\nQ7 a b"), ("mos_tt", "mos_nokit")], ids=["syntax", "model"])
+def test_failed_run_names_its_folder(tmp_path, monkeypatch, short_grid, old, new):
+    deck = gmid.deck
+    monkeypatch.setattr(gmid, "deck", lambda corner, length: deck(corner, length).replace(old, new))
+    with pytest.raises(CharacteriseError, match="exited with 1, see deck.log") as error:
+        gmid.tables([WARM], KIT, tmp_path, progress=False)
+    assert str(tmp_path / "runs" / gmid.corner_key(WARM)) in str(error.value)
+
+
+@pytest.mark.parametrize(
+    "rows, message",
+    [
+        ([ROW, ROW.replace("1e-06", "1e-O6", 1)], "vsb0.txt:3: cannot read"),
+        ([ROW, ROW + " 1e-06"], "vsb0.txt:3: cannot read"),
+        ([ROW] * 3, f"holds 3 points where {gmid.VGS.size * gmid.VDS.size} were swept"),
+    ],
+    ids=["unparsed", "extra column", "too few points"],
+)
+def test_unreadable_sweep_output_is_refused(tmp_path, rows, message):
+    path = tmp_path / "vsb0.txt"
+    path.write_text("\n".join([HEADER, *rows]) + "\n")
+    with pytest.raises(CharacteriseError, match=message):
+        gmid._read(path, tmp_path)
+
+
+def test_length_not_swept_is_refused(tables):
+    with pytest.raises(CharacteriseError, match="no sweep at L 0.2 um: the tables hold 0.13, 0.26, 0.5, 1"):
+        tables["tt"].device(0.2, 160, 0.5, 0.6, 0.0)
+
+
+@pytest.mark.parametrize(
+    "vgs, vds, vsb, message",
+    [(1.4, 0.6, 0.0, "VGS of 1.4 V"), (0.5, -0.1, 0.0, "VDS of -0.1 V"), (0.5, 0.6, 1.2, "VSB of 1.2 V")],
+)
+def test_bias_outside_the_sweep_is_refused(tables, vgs, vds, vsb, message):
+    with pytest.raises(CharacteriseError, match=f"{message} lies outside the swept"):
+        tables["tt"].point(0.13, vgs, vds, vsb)
+
+
+@pytest.mark.parametrize("current", [1.0, 1e-15])
+def test_current_out_of_reach_is_refused(tables, current):
+    table = tables["tt"]
+    with pytest.raises(CharacteriseError, match="lies outside the swept gate voltages at tt"):
+        table.vgs_for(0.13, 160, current, 0.885, 0.3)
+    with pytest.raises(CharacteriseError, match="has no source voltage inside the sweep at tt"):
+        table.diode(0.13, 160, current, 1.2)
+
+
+def test_second_call_reads_the_cache(tmp_path, monkeypatch, short_grid):
+    (first,) = gmid.tables([WARM], KIT, tmp_path, progress=False)
+    assert cache_path(tmp_path, WARM).is_file()
+    assert (tmp_path / "runs" / f"{gmid.corner_key(WARM)}-L0.26" / "deck.sp").is_file()
+
+    monkeypatch.setattr(gmid, "sweep", refuse_sweep)
+    (second,) = gmid.tables([WARM], KIT, tmp_path, progress=False)
+    assert np.array_equal(second.data, first.data)
+
+
+def test_changed_temperature_sweeps_again(tmp_path, monkeypatch, short_grid):
+    swept = []
+    sweep = gmid.sweep
+
+    def counted(corner, length, folder):
+        swept.append((corner.temperature, length))
+        return sweep(corner, length, folder)
+
+    monkeypatch.setattr(gmid, "sweep", counted)
+    (warm,) = gmid.tables([WARM], KIT, tmp_path, progress=False)
+    hot = dataclasses.replace(WARM, temperature=85.0)
+    (hotter,) = gmid.tables([hot], KIT, tmp_path, progress=False)
+
+    assert gmid.corner_key(hot) != gmid.corner_key(WARM)
+    assert sorted(swept) == [(60.0, 0.13), (60.0, 0.26), (85.0, 0.13), (85.0, 0.26)]
+    assert cache_path(tmp_path, WARM).is_file() and cache_path(tmp_path, hot).is_file()
+    assert not np.array_equal(hotter.data, warm.data)
+
+
+def test_failed_run_leaves_no_table(tmp_path, monkeypatch, short_grid):
+    deck = gmid.deck
+
+    def broken_at_the_longest(corner, length):
+        text = deck(corner, length)
+        return text.replace("mos_tt", "mos_nokit") if length == gmid.LENGTHS[-1] else text
+
+    monkeypatch.setattr(gmid, "deck", broken_at_the_longest)
+    with pytest.raises(CharacteriseError, match="L0.26: ngspice exited with 1"):
+        gmid.tables([WARM], KIT, tmp_path, progress=False)
+
+    # the other length ran to its end, and still no table of the corner was written
+    path = cache_path(tmp_path, WARM)
+    assert (tmp_path / "runs" / f"{gmid.corner_key(WARM)}-L0.13" / "vsb0.txt").is_file()
+    assert not path.exists()
+    assert not path.with_suffix(".partial.npz").exists()
