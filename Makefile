@@ -9,7 +9,7 @@ PYTHON_HERE := PYTHONPATH=$(CURDIR) $(BIN)/python
 SLOTANK := $(PYTHON_HERE) -m slotank
 TOOLS := magic netgen ngspice klayout signoff
 
-.PHONY: setup tools design build test check-guard-ring check-solver study signoff check review clean
+.PHONY: setup tools design build characterise size test check-guard-ring check-solver study signoff check review clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,6 +30,13 @@ build: setup
 design: setup
 	$(SLOTANK) design $(SPEC)
 
+# the gm/ID sweeps are cached under build/gmid, keyed by the kit and the corner
+characterise: setup
+	$(SLOTANK) characterise $(SPEC)
+
+size: setup
+	$(SLOTANK) size $(SPEC)
+
 test: build
 	$(PYTHON_HERE) -m pytest -q
 
@@ -42,7 +49,7 @@ check-solver: setup
 study: setup
 	$(SLOTANK) table42
 
-signoff: build
+signoff: build size
 	signoff run signoff/tank2g4.toml
 
 check: test study signoff

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from rich.console import Console
 
-from slotank import equations, greenhouse, layout, render, spec as specs, spiral, table42
+from slotank import equations, gmid, greenhouse, layout, render, sizing, spec as specs, spiral, table42
 
 console = Console(stderr=True, highlight=False, markup=False, soft_wrap=True)
 BUILD = render.ROOT / "build"
@@ -33,14 +33,58 @@ def build(spec):
     _layout(spec)
 
 
+def limits_path(name):
+    return render.ROOT / "signoff" / f"{name}.limits.toml"
+
+
+def sized_view(name):
+    return BUILD / "size" / "cells" / f"{name}_sizes.toml"
+
+
+def size(path):
+    """Characterise and size, print the tables, write the view under build/ and return the misses."""
+    name = specs.block_name(path)
+    _, misses = sizing.run(path, limits_path(name), BUILD / "gmid", sized_view(name), sys.stdout)
+    console.print(f"wrote {sized_view(name).relative_to(render.ROOT)}")
+    for miss in misses:
+        console.print(f"slotank size: {miss}")
+    return misses
+
+
+def characterise(path):
+    name = specs.block_name(path)
+    limits = limits_path(name)
+    kit = specs._read(limits).get("kit")
+    corners = specs.load_corners(limits)
+    tables = gmid.tables(corners, kit, BUILD / "gmid")
+    print(f"gm/ID tables of {gmid.DEVICE}, kit version {gmid.kit_version(kit)}, per um of width")
+    print(f"{'corner':<10}{'L um':>6}{'gm/ID at 0.1 uA/um':>20}{'at 1 uA/um':>12}{'at 10 uA/um':>13}")
+    for table in tables:
+        corner = table.corner
+        for length in gmid.LENGTHS:
+            row = f"{corner.name:<10}{length:>6g}"
+            for density, width in ((0.1e-6, 20), (1e-6, 12), (10e-6, 13)):
+                vgs = table.vgs_for(length, 1.0, density, corner.vdd / 2, 0.0)
+                values = table.point(length, vgs, corner.vdd / 2, 0.0)
+                row += f"{values['gm'] / values['ids']:>{width}.2f}"
+            print(row)
+    print("at VDS of half the corner's supply and VSB 0")
+
+
 def design(spec):
     solve(specs.load_targets(spec.path))
     print()
-    synthesise(specs.load_spiral(spec.path), spiral.TURNS, render.ROOT / "signoff" / f"{spec.name}.limits.toml")
+    synthesise(specs.load_spiral(spec.path), spiral.TURNS, limits_path(spec.name))
+    print()
+    misses = size(spec.path)
+    shutil.copyfile(sized_view(spec.name), spec.view)
+    console.print(f"updated {spec.view.relative_to(render.ROOT) if spec.view.is_relative_to(render.ROOT) else spec.view}")
+    spec = specs.load(spec.path)
     build(spec)
     for relative in render.views(spec):
         shutil.copyfile(RENDERED / relative, render.ROOT / relative)
         console.print(f"updated {relative}")
+    return misses
 
 
 def _row(name, value, unit, digits=4):
@@ -156,6 +200,13 @@ def main(argv=None):
     command.add_argument("--turns", type=int, action="append", help="a turn count to try, 2 or 4; both by default")
     command.add_argument("--corners", type=Path, help="limits file with the corners, by default signoff/NAME.limits.toml")
 
+    for name, text in (
+        ("characterise", "run the gm/ID sweeps of every corner, or read them from build/gmid"),
+        ("size", "size every device from the gm/ID tables and check the qcode reach, step and budgets"),
+    ):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("spec", type=Path, help="design targets, such as specs/tank2g4.toml")
+
     command = commands.add_parser("table42", help="evaluate the resonators of the thesis's Table 4.2")
     command.add_argument("table", type=Path, nargs="?", default=table42.FIXTURE, help="the copied table")
     args = parser.parse_args(argv)
@@ -181,14 +232,22 @@ def main(argv=None):
                 corners = render.ROOT / "signoff" / f"{name}.limits.toml"
             synthesise(values, tuple(args.turns or spiral.TURNS), corners)
             return 0
+        if args.command == "characterise":
+            characterise(args.spec)
+            return 0
+        if args.command == "size":
+            return 1 if size(args.spec) else 0
         spec = specs.load(args.spec)
         if args.command == "render":
             _render(spec, args.out)
         elif args.command == "build":
             build(spec)
-        else:
-            design(spec)
-    except (specs.SpecError, equations.SolveError, spiral.SpiralError, layout.LayoutError, OSError) as error:
+        elif design(spec):
+            return 1
+    except (
+        specs.SpecError, equations.SolveError, spiral.SpiralError, layout.LayoutError, gmid.CharacteriseError,
+        sizing.SizingError, OSError,
+    ) as error:
         console.print(f"slotank {args.command}: {error}")
         return 1
     return 0

@@ -30,18 +30,22 @@ def render(spec, out_root):
     """Render every view of the spec below out_root and return the written paths."""
     env = environment()
     out_root = Path(out_root)
-    spec_path = spec.path.resolve()
-    try:
-        spec_path = spec_path.relative_to(ROOT)
-    except ValueError:
-        pass
+    sources = []
+    for path in (spec.path, spec.view):
+        path = Path(path).resolve()
+        try:
+            path = path.relative_to(ROOT)
+        except ValueError:
+            pass
+        sources.append(path.as_posix())
     written = []
     for relative, template in views(spec).items():
         text = env.get_template(template).render(
             block=spec.name,
             sizes=spec.negm,
             patterns=spec.negm.row_patterns(),
-            spec_path=spec_path.as_posix(),
+            spec_path=sources[0],
+            view_path=sources[1],
             script_path=relative,
             **inductor3.context(spec.f0_ghz * 1e9),
         )

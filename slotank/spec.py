@@ -51,6 +51,7 @@ class Spec:
     supply_ma: float
     noise_nv: float
     negm: PairSizes
+    view: Path
 
 
 def _get(table, key, kind, where):
@@ -79,16 +80,25 @@ def _read(path):
         raise SpecError(f"{path}: {error}") from None
 
 
-def load(path):
+def view_path(path, name):
+    """The sized view of a spec: cells/NAME_sizes.toml beside its specs folder."""
+    return Path(path).resolve().parent.parent / "cells" / f"{name}_sizes.toml"
+
+
+def load(path, view=None):
+    """The spec's targets with the negative-gm pair of its sized view."""
     path = Path(path)
     data = _read(path)
-
     block = data.get("block")
-    negm = data.get("negm")
-    if not isinstance(block, dict) or not isinstance(negm, dict):
-        raise SpecError(f"{path}: needs the tables [block] and [negm]")
+    if not isinstance(block, dict):
+        raise SpecError(f"{path}: needs the table [block]")
+    name = _get(block, "name", str, f"{path} [block]")
 
-    where = f"{path} [negm]"
+    view = Path(view) if view else view_path(path, name)
+    negm = _read(view).get("negm")
+    if not isinstance(negm, dict):
+        raise SpecError(f"{view}: needs the table [negm]")
+    where = f"{view} [negm]"
     sizes = PairSizes(
         cell=_get(negm, "cell", str, where),
         device=_get(negm, "device", str, where),
@@ -102,13 +112,14 @@ def load(path):
 
     where = f"{path} [block]"
     return Spec(
-        name=_get(block, "name", str, where),
+        name=name,
         path=path,
         f0_ghz=_positive(_get(block, "f0_ghz", float, where), "f0_ghz", where),
         q=_positive(_get(block, "q", float, where), "q", where),
         supply_ma=_positive(_get(block, "supply_ma", float, where), "supply_ma", where),
         noise_nv=_positive(_get(block, "noise_nv", float, where), "noise_nv", where),
         negm=sizes,
+        view=view,
     )
 
 

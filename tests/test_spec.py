@@ -2,14 +2,16 @@ import pytest
 
 from slotank import spec as specs
 
-GOOD = """
+BLOCK = """
 [block]
 name = "tank2g4"
 f0_ghz = 2.4
 q = 25
 supply_ma = 5.0
 noise_nv = 4.0
+"""
 
+GOOD = """
 [negm]
 cell = "tank2g4_negm"
 device = "sg13_lv_nmos"
@@ -21,9 +23,13 @@ rows = {rows}
 """
 
 
-def write(tmp_path, text):
-    path = tmp_path / "spec.toml"
-    path.write_text(text)
+def write(tmp_path, view, block=BLOCK):
+    """A spec in specs/ and its sized view in cells/, as in the project."""
+    path = tmp_path / "specs" / "spec.toml"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(block)
+    (tmp_path / "cells").mkdir(exist_ok=True)
+    (tmp_path / "cells" / "tank2g4_sizes.toml").write_text(view)
     return path
 
 
@@ -33,8 +39,9 @@ def good(tmp_path, fingers=8, fingers_per_unit=2, rows=2):
 
 def test_tank2g4_spec_loads(root):
     spec = specs.load(root / "specs" / "tank2g4.toml")
-    assert spec.negm.width_um == pytest.approx(16.0)
-    assert spec.negm.row_patterns() == [list("ABBA"), list("BAAB")]
+    assert spec.view == root / "cells" / "tank2g4_sizes.toml"
+    assert spec.negm.width_um == pytest.approx(112.0)
+    assert spec.negm.row_patterns() == [list("ABBA" * 7), list("BAAB" * 7)]
 
 
 def test_one_row_holds_both_quads(tmp_path):
@@ -49,7 +56,7 @@ def test_common_centroid_of_each_device(root):
         places = [(x, y) for y, row in enumerate(patterns) for x, unit in enumerate(row) if unit == device]
         x_mean = sum(x for x, _ in places) / len(places)
         y_mean = sum(y for _, y in places) / len(places)
-        assert (x_mean, y_mean) == (1.5, 0.5)
+        assert (x_mean, y_mean) == ((len(patterns[0]) - 1) / 2, 0.5)
 
 
 def test_missing_file_fails(tmp_path):
@@ -59,7 +66,24 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     with pytest.raises(specs.SpecError):
-        specs.load(write(tmp_path, "[block\nname = "))
+        specs.load(write(tmp_path, GOOD, block="[block\nname = "))
+
+
+def test_missing_view_fails(tmp_path):
+    path = good(tmp_path)
+    (tmp_path / "cells" / "tank2g4_sizes.toml").unlink()
+    with pytest.raises(specs.SpecError, match="tank2g4_sizes.toml: no such file"):
+        specs.load(path)
+
+
+def test_garbled_view_fails(tmp_path):
+    with pytest.raises(specs.SpecError, match="tank2g4_sizes.toml"):
+        specs.load(write(tmp_path, "[negm\nfingers = "))
+
+
+def test_view_without_the_pair_fails(tmp_path):
+    with pytest.raises(specs.SpecError, match=r"needs the table \[negm\]"):
+        specs.load(write(tmp_path, "[input_pair]\nfingers = 2\n"))
 
 
 def test_missing_key_fails(tmp_path):

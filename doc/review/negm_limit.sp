@@ -1,6 +1,11 @@
 negative-gm pair of tank2g4, fundamental current at 0.45 V differential swing, tt
 .lib cornerMOSlv.lib mos_tt
-.include ../../cells/tank2g4_negm.spice
+
+* first-cut pair of 8 fingers of 2 um, kept here as reviewed
+.subckt tank2g4_negm outp outn tail vss
+XM1 outp outn tail vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+XM2 outn outp tail vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+.ends tank2g4_negm
 .temp 27
 
 * tank nodes held at the centre-tap voltage with the swing of a Q of 25 at 100 mV input
