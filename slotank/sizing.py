@@ -14,6 +14,9 @@ DEVICE = "sg13_lv_nmos"
 FINGER_WIDTH = gmid.FINGER_WIDTH
 SWITCH_LENGTH = 0.13
 
+# mirrors take the longest swept length, for output resistance and matching
+MIRROR_LENGTH = max(gmid.LENGTHS)
+
 # kit values of rppd at 27 C, from its model card
 RPPD_SHEET = 260.0
 RPPD_HEAD = 35e-6
@@ -31,7 +34,6 @@ PLAN_KEYS = (
     ("input_tail_ma", "input_tail", 1e-3),
     ("negm_length_um", "negm_length", 1.0),
     ("negm_gm_id", "negm_gm_id", 1.0),
-    ("mirror_gm_id", "mirror_gm_id", 1.0),
     ("reference_ua", "reference", 1e-6),
     ("qcode_bits", "bits", 1),
     ("fingers_per_switch", "fingers_per_switch", 1),
@@ -60,7 +62,6 @@ class Plan:
     input_tail: float
     negm_length: float
     negm_gm_id: float
-    mirror_gm_id: float
     reference: float
     bits: int
     fingers_per_switch: int
@@ -366,6 +367,16 @@ class Design:
 
         return at_tt * on_resistance(corner) / on_resistance(typical)
 
+    def input_loading(self, corner, device):
+        """Half-circuit admittance that the input pair puts on its drain, through Cgd into the gate network."""
+        omega = self.omega
+        gate_drain = device["cgd"] + device["cgdol"]
+        gate = device["cgg"] + device["cgsol"] + device["cgdol"]
+        y_gg = 1j * omega * (self.sizes.ccor + gate) + 1 / self.sizes.rcor
+        y_go = -1j * omega * gate_drain
+        y_og = device["gm"] - 1j * omega * gate_drain
+        return device["gds"] + 1j * omega * (gate_drain + device["cjd"]) - y_og * y_go / y_gg
+
     def fixed_conductance(self, corner, lscale, wiring):
         """Tank conductance without the negative-gm pair, split by source."""
         _, _, device = self.input_bias(corner, corner.vdd)
@@ -378,7 +389,7 @@ class Design:
             "spiral": winding.real,
             "substrate": admittance.real - winding.real,
             "wiring": self.spiral_admittance(corner, lscale, wiring).real - admittance.real,
-            "input pair": device["gds"] / 2,
+            "input pair": self.input_loading(corner, device).real / 2,
             "bank": self.bank_conductance(corner),
         }
 
@@ -556,9 +567,11 @@ class Design:
         current, _, _ = self.need(corner, 1.0, self.plan.wiring)
         _, input_tail, _ = self.input_bias(corner, vdd)
         vcm, _ = self.vcm(corner, vdd)
-        matrix, tank, _, _, _ = self.stage(corner, current)
+        matrix, tank, inp, _, _ = self.stage(corner, current)
         divider = abs(np.linalg.inv(matrix)[0, 0] * 1j * self.omega * sizes.ccor)
-        load = tank.real
+
+        # the pairs' own drain conductance is in their large-signal currents, the loss through Cgd is not
+        load = tank.real + (self.input_loading(corner, inp).real - inp["gds"]) / 2
         angles = np.linspace(0, 2 * math.pi, 48, endpoint=False)
 
         def pair(length, width, tail, gate_a, gate_b, drain_a, drain_b):
@@ -658,23 +671,11 @@ def choose(plan, corners, spiral_model, block="tank2g4", run_folder=None):
     sizes = Sizes(
         input_fingers=input_fingers, input_length=plan.input_length,
         negm_fingers=80, negm_length=plan.negm_length,
-        mirror_length=1.0, reference_fingers=10, input_tail_fingers=400, base_fingers=10,
+        mirror_length=MIRROR_LENGTH, reference_fingers=10, input_tail_fingers=400, base_fingers=10,
         bits=plan.bits, lsb_fingers=1, fingers_per_switch=plan.fingers_per_switch,
         replica_fingers=replica_fingers, vcm_top=top, vcm_bottom=bottom,
         ccor=10e-12, rcor=300.0, bank_c=bank_c,
     )
-
-    # negative-gm pair at its gm/ID at the hottest trim
-    slow = max(corners, key=lambda corner: corner.temperature)
-    for _ in range(6):
-        design = Design(plan, sizes, corners, spiral_model, block, run_folder)
-        current = max(design.need(slow, lscale, plan.wiring)[0] for lscale in plan.lscales)
-        vgs = _diode_gmid(slow.table, plan.negm_length, plan.negm_gm_id, slow.vdd)
-        density = slow.table.point(plan.negm_length, vgs, vgs, slow.vdd - vgs)["ids"]
-        fingers = _negm_fingers(current / 2 / density)
-        if fingers == sizes.negm_fingers:
-            break
-        sizes = replace(sizes, negm_fingers=fingers)
 
     # input network: Ccor against the gate capacitance with Miller, Rcor from L/Rs at DC
     design = Design(plan, sizes, corners, spiral_model, block, run_folder)
@@ -688,18 +689,26 @@ def choose(plan, corners, spiral_model, block="tank2g4", run_folder=None):
     rcor = round(inductance / spiral_model.dc_resistance(typical.metal) / ccor)
     sizes = replace(sizes, ccor=ccor, rcor=rcor)
 
-    # mirror length and the qcode range, set by the extreme corners
-    for length in (1.0, 0.5):
-        sizes = replace(sizes, mirror_length=length)
-        sizes = _dac(plan, sizes, corners, spiral_model, block, run_folder)
+    # negative-gm pair at its gm/ID at the hottest trim
+    slow = max(corners, key=lambda corner: corner.temperature)
+    for _ in range(6):
         design = Design(plan, sizes, corners, spiral_model, block, run_folder)
-        unit = design.reference(typical) / sizes.reference_fingers
-        vgs = design.mirror_gate(typical)
-        values = table.point(length, vgs, vgs, 0.0)
-        if values["gm"] / values["ids"] <= plan.mirror_gm_id * 1.25:
+        current = max(design.need(slow, lscale, plan.wiring)[0] for lscale in plan.lscales)
+        vgs = _diode_gmid(slow.table, plan.negm_length, plan.negm_gm_id, slow.vdd)
+        density = slow.table.point(plan.negm_length, vgs, vgs, slow.vdd - vgs)["ids"]
+        fingers = _negm_fingers(current / 2 / density)
+        if fingers == sizes.negm_fingers:
             break
-    input_tail_fingers = round(plan.input_tail / unit)
-    return replace(sizes, input_tail_fingers=input_tail_fingers)
+        sizes = replace(sizes, negm_fingers=fingers)
+
+    # the qcode range, set by the extreme corners
+    return _dac(plan, sizes, corners, spiral_model, block, run_folder)
+
+
+def _with_reference(plan, sizes, reference_fingers):
+    """Sizes with a reference of that many fingers and the input tail scaled to keep its current."""
+    tail_fingers = round(plan.input_tail / plan.reference * reference_fingers)
+    return replace(sizes, reference_fingers=reference_fingers, input_tail_fingers=tail_fingers)
 
 
 def _dac(plan, sizes, corners, spiral_model, block, run_folder):
@@ -725,7 +734,7 @@ def _dac(plan, sizes, corners, spiral_model, block, run_folder):
         raise SizingError(
             f"no qcode range of {2**plan.bits} codes spans {lowest:.3g} to {highest:.3g} times the reference"
         )
-    sizes = replace(sizes, reference_fingers=reference_fingers, base_fingers=base)
+    sizes = replace(_with_reference(plan, sizes, reference_fingers), base_fingers=base)
 
     # the mirror's own errors are settled on the checks
     for _ in range(20):
@@ -734,7 +743,7 @@ def _dac(plan, sizes, corners, spiral_model, block, run_folder):
         if any(row["floor"] > plan.floor for row in rows):
             sizes = replace(sizes, base_fingers=sizes.base_fingers - 1)
         elif any(row["reach"] < plan.reach for row in rows):
-            sizes = replace(sizes, reference_fingers=sizes.reference_fingers - 1)
+            sizes = _with_reference(plan, sizes, sizes.reference_fingers - 1)
         else:
             return sizes
         if sizes.base_fingers < 1 or sizes.reference_fingers < 1:
@@ -899,17 +908,24 @@ def report(design, figures, stream):
     line()
 
     line(f"bias at each corner's own supply, reference {plan.reference * 1e6:g} uA times ibias_scale")
-    line(f"{'corner':<9}{'vdd':>6}{'vcm V':>8}{'tail V':>8}{'tail mA':>9}{'gm mS':>8}{'gm/ID':>7}{'gate pF':>9}")
+    line(
+        f"{'corner':<9}{'vdd':>6}{'vcm V':>8}{'tail V':>8}{'tail mA':>9}{'gm mS':>8}{'gm/ID':>7}{'gate pF':>9}"
+        f"{'mirror V':>10}{'gm/ID':>7}"
+    )
     for corner in design.corners:
         vcm, _ = design.vcm(corner, corner.vdd)
         tail, current, device = design.input_bias(corner, corner.vdd)
         gain = device["gm"] / 2 * plan.q * design.omega * design.spiral.inductance(plan.f0, corner.metal)
         gate = device["cgg"] + device["cgsol"] + device["cgdol"] + gain * (device["cgd"] + device["cgdol"])
+        mirror = design.mirror_gate(corner)
+        reference = corner.table.point(sizes.mirror_length, mirror, mirror, 0.0)
         line(
             f"{corner.name:<9}{corner.vdd:>6g}{vcm:>8.4f}{tail:>8.4f}{current * 1e3:>9.4f}"
             f"{device['gm'] * 1e3:>8.3f}{device['gm'] / device['ids']:>7.2f}{gate * 1e12:>9.4f}"
+            f"{mirror:>10.4f}{reference['gm'] / reference['ids']:>7.2f}"
         )
-    line("gm and gm/ID of one input device; gate capacitance with Miller at the target Q")
+    line("gm and gm/ID of one input device, its gate capacitance with Miller at the target Q,")
+    line("and the gate voltage and gm/ID of the mirror reference")
     line()
 
     line(f"tank conductance without Gneg, mS differential, at spiral_lscale 1 with {plan.wiring:g} ohm of wiring")
