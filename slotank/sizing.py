@@ -81,6 +81,10 @@ class Plan:
     lscales: tuple = (0.95, 1.05)
 
 
+def _positive(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
 def load_plan(path):
     path = Path(path)
     data = specs._read(path)
@@ -97,7 +101,7 @@ def load_plan(path):
         if key not in table:
             raise SizingError(f"{path} [sizing]: missing key '{key}'")
         value = table[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not _positive(value):
             raise SizingError(f"{path} [sizing]: '{key}' must be a positive number, not {value!r}")
         if scale == 1 and isinstance(scale, int):
             if not isinstance(value, int):
@@ -106,13 +110,13 @@ def load_plan(path):
         else:
             values[name] = value * scale
     lscales = table.get("spiral_lscale", [0.95, 1.05])
-    if not isinstance(lscales, list) or not lscales or any(
-        isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0 for value in lscales
-    ):
+    if not isinstance(lscales, list) or not lscales or not all(_positive(value) for value in lscales):
         raise SizingError(f"{path} [sizing]: 'spiral_lscale' must be a list of positive numbers")
     for key in ("f0_ghz", "q"):
-        if not isinstance(block.get(key), (int, float)) or isinstance(block.get(key), bool):
+        if key not in block:
             raise SizingError(f"{path} [block]: missing key '{key}'")
+        if not _positive(block[key]):
+            raise SizingError(f"{path} [block]: '{key}' must be a positive number, not {block[key]!r}")
     return Plan(f0=block["f0_ghz"] * 1e9, q=float(block["q"]), lscales=tuple(float(value) for value in lscales), **values)
 
 
@@ -138,8 +142,11 @@ def corners(limits, tables):
     """Sizing corners from the limits file and one table a corner, in the file's order."""
     data = specs._read(Path(limits))
     entries = {entry.get("name"): entry for entry in data.get("corner", []) if isinstance(entry, dict)}
+    listed = specs.load_corners(limits)
+    if len(tables) != len(listed):
+        raise SizingError(f"{limits}: {len(listed)} corners against {len(tables)} gm/ID tables")
     found = []
-    for corner, table in zip(specs.load_corners(limits), tables):
+    for corner, table in zip(listed, tables):
         params = corner.params
         for key in ("ibias_scale", "rsh_topmetal2", "rsh_topmetal1"):
             if key not in params:
@@ -356,10 +363,7 @@ class Design:
 
     def bank_conductance(self, corner):
         """Loss of the switched bank at its highest code, from its Q at tt and the switch resistance."""
-        typical = self.corners[0]
-        for candidate in self.corners:
-            if candidate.name == "tt":
-                typical = candidate
+        typical = _typical(self.corners)
         at_tt = self.omega * self.sizes.bank_c / self.plan.bank_q
 
         def on_resistance(item):

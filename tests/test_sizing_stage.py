@@ -175,6 +175,21 @@ def test_noise_at_the_trimmed_current(cases, design, trimmed, tmp_path, corner_n
     assert simulated == pytest.approx(predicted, rel=0.15)
 
 
+@pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
+def test_gate_divider_at_the_trimmed_current(cases, design, trimmed, tmp_path, corner_name):
+    # the divider of Ccor against the gate capacitance with Miller, which a factor of 2 in Miller moves by 7 %
+    corner = corner_named(design, corner_name)
+    current = trimmed(corner)
+    deck = stage_deck(cases, design, corner, "gate", [current])
+    output = ngspice.run(deck, tmp_path, kit=True)
+    simulated = ngspice.figures(output, ["divider"], tmp_path)["divider"]
+
+    matrix = design.stage(corner, design.need(corner, 1.0, design.plan.wiring)[0])[0]
+    predicted = abs(np.linalg.inv(matrix)[0, 0] * 2j * math.pi * design.plan.f0 * design.sizes.ccor)
+    print(f"{corner.name}: gate over input at f0 {simulated:.4f} in ngspice, {predicted:.4f} predicted")
+    assert simulated == pytest.approx(predicted, rel=0.02)
+
+
 def test_compression_at_tt(cases, design, trimmed, tmp_path):
     corner = corner_named(design, "tt")
     current = trimmed(corner)

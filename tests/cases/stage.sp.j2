@@ -44,6 +44,10 @@ alter Cadded = {{ step.added }}
 ac lin {{ points }} {{ fstart }} {{ fstop }}
 wrdata response{{ loop.index0 }}.txt v(outp,outn)
 {% endfor -%}
+{% elif analysis == "gate" -%}
+ac lin 1 {{ f0 }} {{ f0 }}
+let divider = mag(v(gp,gn))
+print divider
 {% elif analysis == "noise" -%}
 noise v(outp,outn) Vin lin 1 {{ f0 }} {{ f0 }}
 let input_noise = inoise_spectrum
