@@ -20,13 +20,13 @@ The plan of tank2g4 was reviewed before any design work, as set out in the proje
    * - 2
      - A qcode range set as a multiple of the tt tail current gives Q of 13 to 19 at the top code at ss_hot and Q above 30 at code 0 at ff_cold.
      - high
-     - The range is set in Gneg at the extreme corners from the tool's own gm/ID tables and the whole tank conductance, with 1.2 times the need at the top code at ss_hot, at most 0.8 times at code 0 at ff_cold, and a step of less than 2.5 in Q.
-     - Not built yet. The sizing step adds the reach check in slotank.sizing, and the trim bench step confirms it with the code forced at ss_hot and ff_cold, before and after extraction.
+     - The range is set in Gneg from the tool's own gm/ID tables and the whole tank conductance, with at least 1.2 times the need at the top code and at most 0.8 times at code 0, at spiral_lscale 0.95 and 1.05, and a step of less than 2.5 in Q. The DAC has a base leg and eight binary legs, qcode0 to qcode7, for 256 codes (finding 20).
+     - In part. The reach, floor and step checks of ``slotank size`` pass at every corner, with the worst reach 1.239 at ss_hot, the worst floor 0.751 at ff_cold and the worst step 0.834 at ff_cold. tests/test_sizing.py holds the checks to their bounds. The trim bench with the code forced at ss_hot and ff_cold comes with the benches.
    * - 3
      - With ibias_scale 1.1 at ff_cold and a top code large enough for finding 2, the supply current reaches 4.9 to 5.8 mA against the limit of 5 mA.
      - high
-     - The current is budgeted at ff_cold with the bias branches itemised, with a larger spiral L, a higher gm/ID in the input pair and a smaller bias share as the levers.
-     - Not built yet. The op bench at tt and ff_cold on the schematic and the supply_current row after extraction come with the benches.
+     - The current is budgeted at 4.7 mA at ff_cold with the bias branches itemised, with a larger spiral L, a higher gm/ID in the input pair and a smaller bias share as the levers.
+     - In part. ``slotank size`` itemises the current at 1.2 V with every qcode leg on from its tables and an .op of the common-mode generator, 3.771 mA at ff_cold and 3.385 mA at tt, and fails above 4.7 mA. The op bench at tt and ff_cold on the schematic and the supply_current row after extraction come with the benches.
    * - 4
      - The trim picks only stable codes, so a widened negative-gm pair moves the ff_cold trim to a lower code and the decay row stays met.
      - high
@@ -50,8 +50,8 @@ The plan of tank2g4 was reviewed before any design work, as set out in the proje
    * - 8
      - At ss_hot the noise reaches 3.9 to 4.0 nV/rtHz once the Ccor divider is counted, with no margin to the limit of 4 nV/rtHz.
      - medium
-     - Ccor is at least 20 times the gate capacitance with Miller, Rcor follows from RcorCcor = L/Rs(DC), and the noise prediction counts the divider and Rcor.
-     - Not built yet. The trim bench .noise at ss_hot and the comparison of predicted noise with ngspice at tt and ss_hot come with the sizing and bench steps.
+     - Ccor is at least 10 times the gate capacitance with Miller (finding 16), Rcor follows from RcorCcor = L/Rs(DC), and the noise prediction counts the divider and Rcor.
+     - In part. The predicted noise is 2.565 nV/rtHz at ss_hot against 2.569 nV/rtHz from a .noise of the stage in ngspice (tests/test_sizing_stage.py). The trim bench .noise before and after extraction comes with the benches.
    * - 9
      - Fault copies that rebuild with the whole design flow add several minutes each of simulation, and a fault whose build fails is not counted as caught.
      - medium
@@ -68,32 +68,77 @@ The plan of tank2g4 was reviewed before any design work, as set out in the proje
      - Every quoted diameter is the inner diameter d.
      - Not built yet. The spiral synthesis test of tank2g4's turns, width, spacing and diameter comes with the spiral model step.
 
-Cases of the second review
---------------------------
+Findings of the second review and of the revised operating point
+----------------------------------------------------------------
 
-A second reading of the plan raised four cases, each worked by hand. Each was held against the plan, and the two that concern the negative-gm pair were run on its first-cut netlist with the decks in doc/review/ (`make review`, ngspice 45 with the kit's models, one corner each). All four cases held. None of the parts they concern is built yet, so each rule below is written for the part that will carry it, and the case stands on the pending row named.
+A second reading of the plan raised findings 12 to 15, each worked by hand.
+The two that concern the negative-gm pair were run on its first-cut netlist
+of 8 fingers of 2 um with the decks in doc/review/ (`make review`, one corner
+each), which keep that netlist. Findings 16 to 18 came up while the operating
+point was revised, and a further reading of the revised plan raised 19 to 22.
+The figures of ``slotank size`` are those of the Sizing page, section Results.
 
-.. list-table:: Cases of the second review
+.. list-table:: Findings 12 to 22
    :header-rows: 1
-   :widths: 4 30 34 32
+   :widths: 4 26 8 30 32
 
    * - No.
-     - Case
-     - What was run and found
-     - Rule for the part, and its pending row
-   * - 1
-     - A whole-block netlist that holds capacitance but no wire resistance passes both checks of the project's extraction. A series resistance of 1.2 ohm in the feeds and bank wiring adds about 0.92 mS to the tank conductance, which moves the Gneg needed at ss_hot beyond the planned reach while sign-off still reports a Q near 25.
-     - Not simulated, because the block is not laid out. The arithmetic was repeated by hand (w0L = 36.2 ohm at 2.4 nH and 2.4 GHz, 1.2/36.2^2 = 0.92 mS) and the extraction rule of the plan was read. The case holds.
-     - The extraction of tank2g4 carries the wire resistance of the core and the feed lines, and a test fails when a known tank wire has no resistance in that netlist. Pending row slotank:extraction:tank2g4.
-   * - 2
-     - The closed-form L that sizing and every bench share may differ by 5 % from the Greenhouse sum, which exceeds the tuning margin. With the bank reaching 2.15 GHz at tt, capacitors 10 % low and L 4.5 % low, the real lowest peak is 2.32 GHz while tune_low reports 2.27 GHz.
-     - Not simulated, because the spiral and the bank are not built. The two frequencies were repeated by hand (2.15/sqrt(0.9) = 2.27 GHz, 2.27/sqrt(0.955) = 2.32 GHz). The case holds.
-     - The spiral's L is corrected to the Greenhouse sum of the drawn spiral with its feeds, and the bank must hold tune_low and tune_high with L 5 % high and 5 % low. Pending rows tank2g4:spec:tune_low and tank2g4:spec:tune_high.
-   * - 3
-     - The qcode reach demanded at ss_hot (1.2 times 2.7 mS) needs a top code whose current at ff_cold takes the supply beyond 5 mA, and the wider code range enlarges the Q step.
-     - negm_reach at ss_hot (mos_ss, 125 C, 1.08 V) gives a differential Gneg of 2.04 mS at the top-code tail of 1.26 mA and 2.96 mS at 2.5 mA, against a reach of 3.24 mS. The first-cut pair of 16 um cannot reach it at any current the supply allows. The case holds.
-     - Before layout, L, the pair width and the qcode DAC are solved together for the reach at ss_hot, the supply current at ff_cold and the Q step at every corner. Pending rows tank2g4:spec:q_trimmed and tank2g4:spec:supply_current.
-   * - 4
-     - With 100 mV differential input the pair's 0.4 mA tail cannot return the current that holds Q at the linear swing of 0.45 V, so the gain drops by more than 1 dB.
-     - negm_limit at tt holds the tank nodes at 1.2 V with a 0.45 V differential sine at 2.4 GHz. The pair returns a fundamental line current of 0.276 mA, near the hand limit (4/pi) x 0.2 mA = 0.255 mA of a fully switched pair, against the 0.63 mA needed. The case holds.
-     - The solver's compression estimate includes the limiting of the negative-gm pair, its tail is sized for the current needed at 100 mV input, and Gneg is trimmed by switched source degeneration rather than by tail current alone. Pending row slotank:stretch:compression.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A whole-block netlist with capacitance but no wire resistance passes both checks of the project's extraction. 1.2 ohm in series with the LC loop adds 1.2/36.2^2 = 0.92 mS to the tank conductance at 2.4 nH, beyond the reach at ss_hot, while sign-off still reports a Q near 25.
+     - high
+     - The own extraction carries the wire resistance of the core and the feed lines, and a wiring allowance of 0.5 ohm in series with the loop enters the Gneg need.
+     - In part. The sizing counts the allowance (0.372 to 0.379 mS) in the reach at every corner. The extraction tests come with the own extraction, on pending row slotank:extraction:tank2g4.
+   * - 13
+     - The spiral's L may be 5 % off the model, more than the tuning margin. With the bank reaching 2.15 GHz at tt, capacitors 10 % low and L 4.5 % low, the real lowest peak is 2.32 GHz while tune_low reads 2.27 GHz.
+     - high
+     - The bank spans about 2.10 to 2.75 GHz at tt, so that both tune rows hold with L 5 % high and low. inductor3 reads a global spiral_lscale.
+     - In part. The reach, floor and step checks run at spiral_lscale 0.95 and 1.05. The bank's test at both values comes with the bank, on pending rows tank2g4:spec:tune_low and tune_high.
+   * - 14
+     - The first-cut pair of 2 x 16 um gives 2.04 mS at 1.26 mA and 2.96 mS at 2.5 mA at ss_hot (negm_reach deck), against 3.24 mS needed at the top code, and reaching it by current alone takes the supply at ff_cold past 5 mA.
+     - high
+     - The pair is widened and sized by gm/ID, and reach, step and supply are solved together before layout.
+     - The sized pair of 56 fingers of 2 um a device runs at gm/ID 15.8 at the ss_hot trim, and its top code reaches 1.239 times the need there. tests/test_sizing.py fails the reach check on the first-cut pair at ss_hot.
+   * - 15
+     - At 100 mV differential input and Q of 25 the output is about 0.7 V, and holding Q needs about 1 mA of fundamental from the negative-gm pair, whose tail gives at most about 0.2 mA at the trim. The negm_limit deck gives 0.276 mA of fundamental at 0.45 V (the hand figure of a switched pair is 0.255 mA).
+     - stretch
+     - None within the noise and supply rows, and the row is a stretch row. The compression estimate counts the pair's limiting, and the p1db bench will measure the figure.
+     - The estimate is 6.23 dB at tt against 5.90 dB from a .tran of the stage at 100 mV (tests/test_sizing_stage.py, within 1.5 dB). Pending row slotank:stretch:compression stays.
+   * - 16
+     - The noise row at ss_hot needs input devices of about 160 um with about 0.6 pF of gate capacitance with Miller, so Ccor at 20 times would take 12 pF a side, while 2 pF a side loses about a quarter of the signal.
+     - high
+     - Ccor is at least 10 times the gate capacitance with Miller, and the divider is counted in gain and noise.
+     - Ccor is 7.1 pF a side, 10 times the 0.706 pF of ff_cold, the largest over the corners. The predicted noise with the divider is held to a .noise of the stage within 15 % at tt and ss_hot (tests/test_sizing_stage.py).
+   * - 17
+     - With Gm of 4 mS at ss_hot, a tank conductance of 3.8 mS and Gneg of 2.7 mS, the input pair gives 2.7 nV/rtHz and the tank 3.3 nV/rtHz, 4.3 nV/rtHz together against 4.
+     - high
+     - The input pair is about 160 um a device at a tail of 2.0 mA.
+     - The input pair is 82 fingers of 2 um (164 um) at gm/ID 14.5 at tt, and the predicted noise at ss_hot is 2.565 nV/rtHz, under the plan's 3.6 nV/rtHz (``slotank size``, held to ngspice as above).
+   * - 18
+     - 1 pF of switched capacitance with 10 ohm of switch resistance adds (w0 C)^2 R = 2.3 mS, more than the spiral's own loss at tt.
+     - high
+     - The bank's Q at its highest code is at least 40 at tt, and the conductance it adds enters the Gneg need.
+     - In part. The sizing counts a bank of Q 40 at tt on its 0.998 pF of switched capacitance (0.376 mS at tt, 0.567 mS at ss_hot by the switch's on-resistance). The .ac of the bank alone comes with the bank.
+   * - 19
+     - At the codes that trim ff_cold the pair is in weak inversion, so no width makes code 0 at ff_cold give Q above 30, and the healthy design already oscillates at ff_cold at the code trimmed at tt. The fault negm_widened_ff could not be built as defined.
+     - high
+     - The fault widens the pair by the smallest factor, in steps of 0.25, that fails a binding row, and names that row. The kicked bench at a code that oscillates at ff_cold shows that an oscillating tank is caught.
+     - Not built yet. The fault and the kicked bench come with the benches, on pending row slotank:fault:negm_widened_ff.
+   * - 20
+     - A top code of 1.1 mA gives 3.7 mS at ss_hot, 1.12 times the need, and 1.2 ohm of wiring takes Q to 17 to 19.5. A base leg of 0.05 mA gives 0.96 times the need at ff_cold, so the trim sits on code 0.
+     - high
+     - The range is set against the need with the bank loss, the wiring allowance and spiral_lscale 0.95 and 1.05, with 256 codes to keep the step at ff_cold small, and the spiral is widened for a higher Q.
+     - The sizing's checks pass (finding 2). The spiral is 19.27 um wide (the Spiral page). A 64-code DAC over the same range fails the step check at ff_cold in tests/test_sizing.py.
+   * - 21
+     - qcode 16 with 128 codes sits on the stability edge at ff_cold, where a gm/ID of 31 instead of 35 turns Q from -175 to +590, so the cover test of finding 10 can fail on a healthy design.
+     - medium
+     - The forced code is picked at run time from the healthy ff_cold .ac, as the lowest code whose signed Q is negative and below 100 in magnitude.
+     - Not built yet. It comes with the kicked bench, on pending rows tank2g4:spec:decay and decay_mismatch.
+   * - 22
+     - Four fault copies that each rerun characterise, layout and extraction take at least 16 minutes on two cores against 10 budgeted.
+     - medium
+     - The sizes are a committed view, ``make build`` works from it without characterise, and layout faults stop after layout.
+     - In part. cells/tank2g4_sizes.toml is the committed view, held equal to the one ``make check`` sizes by a [[rebuilt]] entry, and ``make build`` renders from it without any sweep. The CI budget is redrawn when one extracted trim search is timed.
