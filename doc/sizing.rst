@@ -197,7 +197,10 @@ ss_hot      2.889        0.730       15.8           1.239        0.153         0
 ff_cold     1.298        0.194       26.8           3.952        0.751         0.834        3.771
 ==========  ===========  ==========  =============  ===========  ============  ===========  ============
 
-The need and trim are at spiral_lscale 1 with the wiring allowance. The reach
+The need and trim are at spiral_lscale 1 with the wiring allowance. The top
+code carries 1.316 mA at tt at 1.2 V and the base leg alone 0.069 mA. With 128
+codes over the same range the worst step would be 1.64, inside the bound, so
+the 256 codes are kept for margin rather than forced by the step check. The reach
 and floor columns give the worse of the two spiral_lscale values. The
 predicted noise is 1.84 nV/rtHz at tt, 2.56 nV/rtHz at ss_hot and
 1.43 nV/rtHz at ff_cold. The compression estimate at tt is 6.2 dB, so the
