@@ -1,6 +1,6 @@
 import math
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -121,17 +121,12 @@ def load_plan(path):
 
 
 @dataclass(frozen=True)
-class Corner:
+class Corner(specs.Corner):
     """A corner of the limits file with its gm/ID table and its spiral sheet resistances."""
 
-    name: str
-    process: str
-    vdd: float
-    temperature: float
-    scale: float
-    resistor: str
-    table: object
-    metal: object
+    scale: float = 1.0
+    table: object = None
+    metal: object = None
 
     @property
     def kelvin(self):
@@ -140,8 +135,6 @@ class Corner:
 
 def corners(limits, tables):
     """Sizing corners from the limits file and one table a corner, in the file's order."""
-    data = specs._read(Path(limits))
-    entries = {entry.get("name"): entry for entry in data.get("corner", []) if isinstance(entry, dict)}
     listed = specs.load_corners(limits)
     if len(tables) != len(listed):
         raise SizingError(f"{limits}: {len(listed)} corners against {len(tables)} gm/ID tables")
@@ -151,19 +144,8 @@ def corners(limits, tables):
         for key in ("ibias_scale", "rsh_topmetal2", "rsh_topmetal1"):
             if key not in params:
                 raise SizingError(f"{limits} corner {corner.name}: no {key} among its params")
-        resistor = entries[corner.name].get("res", "typ")
-        found.append(
-            Corner(
-                name=corner.name,
-                process=corner.process,
-                vdd=corner.vdd,
-                temperature=corner.temperature,
-                scale=params["ibias_scale"],
-                resistor=resistor,
-                table=table,
-                metal=spiral.Corner(corner.name, corner.temperature, params["rsh_topmetal2"], params["rsh_topmetal1"]),
-            )
-        )
+        metal = spiral.Corner(corner.name, corner.temperature, params["rsh_topmetal2"], params["rsh_topmetal1"])
+        found.append(Corner(**vars(corner), scale=params["ibias_scale"], table=table, metal=metal))
     return found
 
 

@@ -168,6 +168,7 @@ class Corner:
     vdd: float
     temperature: float
     params: dict
+    resistor: str = "typ"
 
 
 def load_corners(path):
@@ -195,6 +196,7 @@ def load_corners(path):
                 vdd=_positive(_get(entry, "vdd", float, where), "vdd", where),
                 temperature=_get(entry, "temp", float, where),
                 params={key: float(value) for key, value in params.items()},
+                resistor=entry.get("res", "typ"),
             )
         )
     return corners

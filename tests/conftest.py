@@ -3,6 +3,8 @@ from pathlib import Path
 import jinja2
 import pytest
 
+from slotank import sizing
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -15,3 +17,15 @@ def root():
 def cases():
     """Jinja2 environment of the deck templates in tests/cases."""
     return jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "tests" / "cases"), undefined=jinja2.StrictUndefined)
+
+
+@pytest.fixture(scope="session")
+def design(tmp_path_factory):
+    """The committed sized view of tank2g4 at the corners of its limits file, from the cached tables."""
+    return sizing.load_design(
+        ROOT / "specs" / "tank2g4.toml",
+        ROOT / "signoff" / "tank2g4.limits.toml",
+        ROOT / "build" / "gmid",
+        ROOT / "cells" / "tank2g4_sizes.toml",
+        run_folder=tmp_path_factory.mktemp("design"),
+    )

@@ -17,7 +17,6 @@ from slotank.sizing import SizingError
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "tank2g4.toml"
 LIMITS = ROOT / "signoff" / "tank2g4.limits.toml"
-CACHE = ROOT / "build" / "gmid"
 VIEW = ROOT / "cells" / "tank2g4_sizes.toml"
 
 # how far past or inside a bound the plan is set
@@ -72,11 +71,6 @@ def run_job(job):
 
     # a step job takes one spiral_lscale, so that the slow step rows spread over the workers
     return variant(held, plan=replace(held.plan, lscales=(lscale,)), folder=folder).step_rows()
-
-
-@pytest.fixture(scope="module")
-def design(tmp_path_factory):
-    return sizing.load_design(SPEC, LIMITS, CACHE, VIEW, run_folder=tmp_path_factory.mktemp("design"))
 
 
 @pytest.fixture(scope="module")
@@ -226,22 +220,23 @@ def test_step_passes_on_the_committed_design(design, figures, monkeypatch):
     assert check_misses(monkeypatch, design, steps=rows) == []
 
 
-def test_step_of_64_codes_misses_at_ff_cold(design, figures, monkeypatch):
-    rows = figures["steps"]["codes_64"]
-    print_worst_step("64 codes", rows)
-    misses = check_misses(monkeypatch, design, steps=rows)
-    assert worst_step(rows)["corner"] == "ff_cold"
-    assert any(miss.startswith("ff_cold at") and "qcode step" in miss for miss in misses), misses
-
-
-@pytest.mark.xfail(
-    strict=True,
-    reason="128 codes over the same range step Q by at most 1.638 near 25, at ff_cold with spiral_lscale 1.05 "
-    "and no wiring, which is inside the q_step bound of 2.5, so the check passes",
+@pytest.mark.parametrize(
+    "name",
+    [
+        "codes_64",
+        pytest.param(
+            "codes_128",
+            marks=pytest.mark.xfail(
+                strict=True,
+                reason="128 codes over the same range step Q by at most 1.638 near 25, at ff_cold with spiral_lscale 1.05 "
+                "and no wiring, which is inside the q_step bound of 2.5, so the check passes",
+            ),
+        ),
+    ],
 )
-def test_step_of_128_codes_misses_at_ff_cold(design, figures, monkeypatch):
-    rows = figures["steps"]["codes_128"]
-    print_worst_step("128 codes", rows)
+def test_step_of_fewer_codes_misses_at_ff_cold(design, figures, monkeypatch, name):
+    rows = figures["steps"][name]
+    print_worst_step(name, rows)
     misses = check_misses(monkeypatch, design, steps=rows)
     assert worst_step(rows)["corner"] == "ff_cold"
     assert any(miss.startswith("ff_cold at") and "qcode step" in miss for miss in misses), misses

@@ -1,11 +1,8 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import pytest
 
 from slotank import ngspice, sizing
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 @dataclass
@@ -21,17 +18,6 @@ class Device:
     @property
     def width(self):
         return self.fingers * sizing.FINGER_WIDTH
-
-
-@pytest.fixture(scope="module")
-def design(tmp_path_factory):
-    return sizing.load_design(
-        ROOT / "specs" / "tank2g4.toml",
-        ROOT / "signoff" / "tank2g4.limits.toml",
-        ROOT / "build" / "gmid",
-        ROOT / "cells" / "tank2g4_sizes.toml",
-        run_folder=tmp_path_factory.mktemp("runs"),
-    )
 
 
 def sized_devices(design, corner):

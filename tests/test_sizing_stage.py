@@ -22,17 +22,6 @@ WINDOW = 20
 
 
 @pytest.fixture(scope="module")
-def design(tmp_path_factory):
-    return sizing.load_design(
-        ROOT / "specs" / "tank2g4.toml",
-        ROOT / "signoff" / "tank2g4.limits.toml",
-        ROOT / "build" / "gmid",
-        ROOT / "cells" / "tank2g4_sizes.toml",
-        run_folder=tmp_path_factory.mktemp("sizing"),
-    )
-
-
-@pytest.fixture(scope="module")
 def trims():
     return {}
 
@@ -159,14 +148,17 @@ def test_trim_current_and_gneg_need(cases, design, trimmed, tmp_path, corner_nam
     assert gneg == pytest.approx(net, rel=0.15)
 
 
+def trimmed_figure(cases, design, trimmed, corner, analysis, name, folder):
+    """One figure of the stage at the ngspice-trimmed tail current."""
+    deck = stage_deck(cases, design, corner, analysis, [trimmed(corner)])
+    output = ngspice.run(deck, folder, kit=True)
+    return ngspice.figures(output, [name], folder)[name]
+
+
 @pytest.mark.parametrize("corner_name", ["tt", "ss_hot"])
 def test_noise_at_the_trimmed_current(cases, design, trimmed, tmp_path, corner_name):
     corner = corner_named(design, corner_name)
-    current = trimmed(corner)
-    deck = stage_deck(cases, design, corner, "noise", [current])
-    output = ngspice.run(deck, tmp_path, kit=True)
-    simulated = ngspice.figures(output, ["input_noise"], tmp_path)["input_noise"]
-
+    simulated = trimmed_figure(cases, design, trimmed, corner, "noise", "input_noise", tmp_path)
     predicted, _, gain = design.noise(corner)
     print(
         f"{corner.name}: input-referred noise at f0 {simulated * 1e9:.4f} nV/rtHz in ngspice, "
@@ -179,11 +171,7 @@ def test_noise_at_the_trimmed_current(cases, design, trimmed, tmp_path, corner_n
 def test_gate_divider_at_the_trimmed_current(cases, design, trimmed, tmp_path, corner_name):
     # the divider of Ccor against the gate capacitance with Miller, which a factor of 2 in Miller moves by 7 %
     corner = corner_named(design, corner_name)
-    current = trimmed(corner)
-    deck = stage_deck(cases, design, corner, "gate", [current])
-    output = ngspice.run(deck, tmp_path, kit=True)
-    simulated = ngspice.figures(output, ["divider"], tmp_path)["divider"]
-
+    simulated = trimmed_figure(cases, design, trimmed, corner, "gate", "divider", tmp_path)
     matrix = design.stage(corner, design.need(corner, 1.0, design.plan.wiring)[0])[0]
     predicted = abs(np.linalg.inv(matrix)[0, 0] * 2j * math.pi * design.plan.f0 * design.sizes.ccor)
     print(f"{corner.name}: gate over input at f0 {simulated:.4f} in ngspice, {predicted:.4f} predicted")
