@@ -27,7 +27,7 @@ class SizingError(ValueError):
     pass
 
 
-# plan values in [sizing]: key, attribute, scale to SI
+# plan values in [sizing]: key, attribute, scale to SI or None for a whole number
 PLAN_KEYS = (
     ("input_length_um", "input_length", 1.0),
     ("input_gm_id", "input_gm_id", 1.0),
@@ -35,8 +35,8 @@ PLAN_KEYS = (
     ("negm_length_um", "negm_length", 1.0),
     ("negm_gm_id", "negm_gm_id", 1.0),
     ("reference_ua", "reference", 1e-6),
-    ("qcode_bits", "bits", 1),
-    ("fingers_per_switch", "fingers_per_switch", 1),
+    ("qcode_bits", "bits", None),
+    ("fingers_per_switch", "fingers_per_switch", None),
     ("tail_v", "tail_voltage", 1.0),
     ("vcm_branch_ua", "vcm_current", 1e-6),
     ("reach", "reach", 1.0),
@@ -103,12 +103,12 @@ def load_plan(path):
         value = table[key]
         if not _positive(value):
             raise SizingError(f"{path} [sizing]: '{key}' must be a positive number, not {value!r}")
-        if scale == 1 and isinstance(scale, int):
-            if not isinstance(value, int):
-                raise SizingError(f"{path} [sizing]: '{key}' must be a whole number, not {value!r}")
+        if scale is not None:
+            values[name] = value * scale
+        elif isinstance(value, int):
             values[name] = value
         else:
-            values[name] = value * scale
+            raise SizingError(f"{path} [sizing]: '{key}' must be a whole number, not {value!r}")
     lscales = table.get("spiral_lscale", [0.95, 1.05])
     if not isinstance(lscales, list) or not lscales or not all(_positive(value) for value in lscales):
         raise SizingError(f"{path} [sizing]: 'spiral_lscale' must be a list of positive numbers")
@@ -233,10 +233,6 @@ def leg_point(table, sizes, fingers, switch_fingers, gate, tail_node, vdd):
     return mirror(node), node
 
 
-def _leg_current(table, sizes, fingers, switch_fingers, gate, tail_node, vdd):
-    return leg_point(table, sizes, fingers, switch_fingers, gate, tail_node, vdd)[0]
-
-
 class Design:
     """The sized block at its corners, with the figures the checks read."""
 
@@ -285,7 +281,7 @@ class Design:
         gate = self.mirror_gate(corner)
         tail_voltage = self.plan.tail_voltage
         for _ in range(30):
-            current = _leg_current(table, sizes, sizes.input_tail_fingers, 0, gate, tail_voltage, vdd)
+            current, _ = leg_point(table, sizes, sizes.input_tail_fingers, 0, gate, tail_voltage, vdd)
 
             def excess(source):
                 vgs = vcm - source
@@ -314,9 +310,9 @@ class Design:
         """Base leg and every binary leg, each switched on, into a tail node voltage."""
         sizes = self.sizes
         gate = self.mirror_gate(corner)
-        base = _leg_current(corner.table, sizes, sizes.base_fingers, 0, gate, tail_node, vdd)
+        base, _ = leg_point(corner.table, sizes, sizes.base_fingers, 0, gate, tail_node, vdd)
         legs = [
-            _leg_current(corner.table, sizes, weight, switch, gate, tail_node, vdd)
+            leg_point(corner.table, sizes, weight, switch, gate, tail_node, vdd)[0]
             for weight, switch in zip(sizes.leg_fingers(), sizes.switch_fingers())
         ]
         return base, legs
@@ -353,15 +349,21 @@ class Design:
 
         return at_tt * on_resistance(corner) / on_resistance(typical)
 
-    def input_loading(self, corner, device):
-        """Half-circuit admittance that the input pair puts on its drain, through Cgd into the gate network."""
+    def gate_network(self, device):
+        """Half-circuit admittances of an input device between its gate behind Ccor and Rcor and its drain."""
         omega = self.omega
         gate_drain = device["cgd"] + device["cgdol"]
         gate = device["cgg"] + device["cgsol"] + device["cgdol"]
         y_gg = 1j * omega * (self.sizes.ccor + gate) + 1 / self.sizes.rcor
         y_go = -1j * omega * gate_drain
         y_og = device["gm"] - 1j * omega * gate_drain
-        return device["gds"] + 1j * omega * (gate_drain + device["cjd"]) - y_og * y_go / y_gg
+        y_oo = device["gds"] + 1j * omega * (gate_drain + device["cjd"])
+        return y_gg, y_go, y_og, y_oo
+
+    def input_loading(self, corner, device):
+        """Half-circuit admittance that the input pair puts on its drain, through Cgd into the gate network."""
+        y_gg, y_go, y_og, y_oo = self.gate_network(device)
+        return y_oo - y_og * y_go / y_gg
 
     def fixed_conductance(self, corner, lscale, wiring):
         """Tank conductance without the negative-gm pair, split by source."""
@@ -389,6 +391,7 @@ class Design:
         others = parts["input pair"] + parts["bank"]
         inductance, resistance = self._series(corner, lscale, wiring)
 
+        # Rs at DC and Gm do not move the solver's Gneg, so stand-ins are given
         def gneg_needed(current):
             _, device = self.negm_bias(corner, current, corner.vdd)
             targets = equations.Targets(
@@ -496,25 +499,16 @@ class Design:
     def stage(self, corner, current, lscale=1.0, wiring=None):
         """Half-circuit admittances at f0 with the bank retuned to f0."""
         wiring = self.plan.wiring if wiring is None else wiring
-        sizes = self.sizes
         omega = self.omega
         _, _, inp = self.input_bias(corner, corner.vdd)
         _, neg = self.negm_bias(corner, current, corner.vdd)
-        gate_source = inp["cgs"] + inp["cgsol"] + (inp["cgg"] - inp["cgs"] - inp["cgd"])
-        gate_drain = inp["cgd"] + inp["cgdol"]
         negm_cross = neg["cgd"] + neg["cgdol"]
         negm_gate = neg["cgg"] + neg["cgsol"] + neg["cgdol"] - negm_cross
 
         tank = self.spiral_admittance(corner, lscale, wiring) + self.bank_conductance(corner)
-        y_gg = 1j * omega * (sizes.ccor + gate_source + gate_drain) + 1 / sizes.rcor
-        y_go = -1j * omega * gate_drain
-        y_og = inp["gm"] - 1j * omega * gate_drain
-        y_oo = (
-            2 * tank
-            + inp["gds"] + 1j * omega * (gate_drain + inp["cjd"])
-            + neg["gds"] - neg["gm"]
-            + 1j * omega * (negm_gate + neg["cjd"] + 4 * negm_cross)
-        )
+        y_gg, y_go, y_og, y_oo = self.gate_network(inp)
+        y_oo += 2 * tank + neg["gds"] - neg["gm"] + 1j * omega * (negm_gate + neg["cjd"] + 4 * negm_cross)
+
         # bank capacitance that puts the output node's susceptance to zero at f0
         seen = y_oo - y_og * y_go / y_gg
         added = -seen.imag / (2 * omega)

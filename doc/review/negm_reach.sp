@@ -1,7 +1,7 @@
 negative-gm pair of tank2g4, small-signal differential conductance against tail current, ss_hot
 .lib cornerMOSlv.lib mos_ss
 
-* first-cut pair of 8 fingers of 2 um, kept here as reviewed
+* first-cut pair of 8 fingers of 2 um, the netlist that the second review ran
 .subckt tank2g4_negm outp outn tail vss
 XM1 outp outn tail vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
 XM2 outn outp tail vss sg13_lv_nmos w=16u l=0.13u ng=8 m=1
