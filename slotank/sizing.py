@@ -648,6 +648,7 @@ def choose(plan, corners, spiral_model, block="tank2g4", run_folder=None):
     # bank loss from its switched capacitance
     bank_c = (1 / plan.bank_low**2 - 1 / plan.bank_high**2) / (4 * math.pi**2 * inductance)
 
+    # the pair, mirror and input network start from the plan's figures and are replaced below
     sizes = Sizes(
         input_fingers=input_fingers, input_length=plan.input_length,
         negm_fingers=80, negm_length=plan.negm_length,
