@@ -285,7 +285,7 @@ def tables(corners, kit, cache, workers=None, progress=True):
             for length in LENGTHS:
                 jobs.append((corner, length, cache / "runs" / f"{key}-L{length:g}", path))
     if jobs:
-        results = _run(jobs, workers or os.cpu_count() or 1, progress)
+        results = _run(jobs, workers or len(os.sched_getaffinity(0)), progress)
         for corner in corners:
             if corner.name in found:
                 continue

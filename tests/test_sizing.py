@@ -97,7 +97,7 @@ def figures(design, tmp_path_factory):
     # the workers are forked so that they share the parent's gm/ID tables instead of
     # pickling some 100 MB of them for every job
     try:
-        with ProcessPoolExecutor(os.cpu_count(), mp_context=multiprocessing.get_context("fork")) as pool:
+        with ProcessPoolExecutor(len(os.sched_getaffinity(0)), mp_context=multiprocessing.get_context("fork")) as pool:
             results = list(pool.map(run_job, jobs))
     finally:
         FORKED.clear()
