@@ -52,15 +52,13 @@ def size(path):
 
 
 def characterise(path):
-    name = specs.block_name(path)
-    limits = limits_path(name)
-    kit = specs._read(limits).get("kit")
-    corners = specs.load_corners(limits)
-    tables = gmid.tables(corners, kit, BUILD / "gmid")
-    print(f"gm/ID tables of {gmid.DEVICE}, kit version {gmid.kit_version(kit)}, per um of width")
+    limits = limits_path(specs.block_name(path))
+    corners = sizing.characterised(limits, BUILD / "gmid")
+    version = gmid.kit_version(specs._read(limits).get("kit"))
+    print(f"gm/ID tables of {gmid.DEVICE}, kit version {version}, per um of width")
     print(f"{'corner':<10}{'L um':>6}{'gm/ID at 0.1 uA/um':>20}{'at 1 uA/um':>12}{'at 10 uA/um':>13}")
-    for table in tables:
-        corner = table.corner
+    for corner in corners:
+        table = corner.table
         for length in gmid.LENGTHS:
             row = f"{corner.name:<10}{length:>6g}"
             for density, width in ((0.1e-6, 20), (1e-6, 12), (10e-6, 13)):

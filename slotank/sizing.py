@@ -970,14 +970,19 @@ def report(design, figures, stream):
     )
 
 
+def characterised(limits, cache, progress=True, workers=None):
+    """The corners of a limits file with their gm/ID tables, swept where the cache has none."""
+    kit = specs._read(Path(limits)).get("kit")
+    tables = gmid.tables(specs.load_corners(limits), kit, cache, workers=workers, progress=progress)
+    return corners(limits, tables)
+
+
 def run(spec_path, limits, cache, out, stream, progress=True, workers=None):
     """Characterise, size, print the tables and write the sized view; returns the misses."""
     spec_path = Path(spec_path)
     plan = load_plan(spec_path)
     name = specs.block_name(spec_path)
-    kit = specs._read(Path(limits)).get("kit")
-    tables = gmid.tables(specs.load_corners(limits), kit, cache, workers=workers, progress=progress)
-    sizing_corners = corners(limits, tables)
+    sizing_corners = characterised(limits, cache, progress, workers)
     spiral_model = synthesised_spiral(spec_path, sizing_corners)
     folder = Path(cache).parent / "size" / "runs"
     sizes = choose(plan, sizing_corners, spiral_model, name, folder)
@@ -1003,9 +1008,7 @@ def load_design(spec_path, limits, cache, view, run_folder=None, progress=False)
     """The design of a committed sized view at the corners of a limits file, from the cached tables."""
     spec_path = Path(spec_path)
     plan = load_plan(spec_path)
-    kit = specs._read(Path(limits)).get("kit")
-    tables = gmid.tables(specs.load_corners(limits), kit, cache, progress=progress)
-    sizing_corners = corners(limits, tables)
+    sizing_corners = characterised(limits, cache, progress)
     sizes, _ = read_view(view)
     spiral_model = synthesised_spiral(spec_path, sizing_corners)
     return Design(plan, sizes, sizing_corners, spiral_model, specs.block_name(spec_path), run_folder)
