@@ -14,6 +14,10 @@ DEVICE = "sg13_lv_nmos"
 FINGER_WIDTH = gmid.FINGER_WIDTH
 SWITCH_LENGTH = 0.13
 
+# the negative-gm pair is drawn in mirrored rows of ABBA units
+NEGM_FINGERS_PER_UNIT = 2
+NEGM_ROWS = 2
+
 # mirrors take the longest swept length, for output resistance and matching
 MIRROR_LENGTH = max(gmid.LENGTHS)
 
@@ -610,8 +614,9 @@ def _typical(corners):
 
 
 def _negm_fingers(width):
-    # two mirrored rows of ABBA units of two fingers need a multiple of eight
-    return max(8, 8 * round(width / FINGER_WIDTH / 8))
+    # each row holds whole ABBA quads, two units of each device
+    multiple = 2 * NEGM_ROWS * NEGM_FINGERS_PER_UNIT
+    return max(multiple, multiple * round(width / FINGER_WIDTH / multiple))
 
 
 def _diode_gmid(table, length, gm_id, vdd):
@@ -769,7 +774,7 @@ def view_text(design, source):
     extra = {
         "input_pair": [("device", DEVICE), ("finger_width_um", FINGER_WIDTH)],
         "negm": [("cell", f"{design.block}_negm"), ("device", DEVICE), ("finger_width_um", FINGER_WIDTH),
-                 ("fingers_per_unit", 2), ("rows", 2)],
+                 ("fingers_per_unit", NEGM_FINGERS_PER_UNIT), ("rows", NEGM_ROWS)],
         "mirror": [("device", DEVICE), ("finger_width_um", FINGER_WIDTH)],
         "qcode": [("switch_length_um", SWITCH_LENGTH)],
         "vcm": [("replica_length_um", sizes.input_length), ("rppd_width_um", RPPD_WIDTH)],
