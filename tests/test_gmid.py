@@ -15,23 +15,6 @@ KIT = "ihp-sg13g2"
 # a corner of no limits file, for the tests that sweep afresh
 WARM = spec.Corner("warm", "tt", 1.2, 60.0, {})
 
-OPERATING_POINT = """operating point of one sg13_lv_nmos
-.lib cornerMOSlv.lib mos_{process}
-.temp {temperature:g}
-Vd d 0 {drain:.9g}
-Vg g 0 {gate:.9g}
-Vs s 0 {source:.9g}
-Vb b 0 {bulk:.9g}
-X1 d g s b sg13_lv_nmos w={width:g}u l={length:g}u ng={fingers}
-.control
-op
-let ids = @n.x1.nsg13_lv_nmos[ids]
-let gm = @n.x1.nsg13_lv_nmos[gm]
-print ids gm
-.endc
-.end
-"""
-
 HEADER = "v-sweep " + " ".join(f"@n.xm.nsg13_lv_nmos[{name}]" for name in gmid.QUANTITIES)
 ROW = " 0.0" + " 1e-06" * len(gmid.QUANTITIES)
 
@@ -65,20 +48,15 @@ def no_sweep(monkeypatch):
     monkeypatch.setattr(gmid, "sweep", refuse_sweep)
 
 
-def operating_point(folder, corner, length, width, gate, drain, source=0.0, bulk=0.0):
+def operating_point(cases, folder, corner, length, width, gate, drain, source=0.0, bulk=0.0):
     """Drain current and gm of one device of 2 um fingers from an .op in ngspice."""
-    deck = OPERATING_POINT.format(
-        process=corner.process,
-        temperature=corner.temperature,
-        length=length,
-        width=width,
-        fingers=round(width / gmid.FINGER_WIDTH),
-        gate=gate,
-        drain=drain,
-        source=source,
-        bulk=bulk,
-    )
-    return ngspice.figures(ngspice.run(deck, folder, kit=True), ["ids", "gm"], folder)
+    device = {
+        "name": "probe", "width": width, "length": length, "fingers": round(width / gmid.FINGER_WIDTH),
+        "gate": gate, "drain": drain, "source": source, "bulk": bulk,
+    }
+    deck = cases.get_template("sized_devices.sp.j2").render(corner=corner, devices=[device])
+    found = ngspice.figures(ngspice.run(deck, folder, kit=True), ["ids_probe", "gm_probe"], folder)
+    return {"ids": found["ids_probe"], "gm": found["gm_probe"]}
 
 
 def cache_path(cache, corner):
@@ -99,27 +77,27 @@ def on_grid(axis, value):
         ("tt", 0.26, 16, 0.455, 0.3125, 0.45),
     ],
 )
-def test_lookup_matches_an_operating_point(tables, tmp_path, name, length, width, vgs, vds, vsb):
+def test_lookup_matches_an_operating_point(tables, cases, tmp_path, name, length, width, vgs, vds, vsb):
     table = tables[name]
-    expected = operating_point(tmp_path / "op", table.corner, length, width, gate=vgs, drain=vds, bulk=-vsb)
+    expected = operating_point(cases, tmp_path / "op", table.corner, length, width, gate=vgs, drain=vds, bulk=-vsb)
     found = table.device(length, width, vgs, vds, vsb)
     assert found["ids"] == pytest.approx(expected["ids"], rel=0.02)
     assert found["gm"] == pytest.approx(expected["gm"], rel=0.02)
 
 
 @pytest.mark.parametrize("name, current", [("tt", 1e-3), ("ss_hot", 1e-3), ("ff_cold", 1e-6)])
-def test_gate_voltage_for_a_current(tables, tmp_path, name, current):
+def test_gate_voltage_for_a_current(tables, cases, tmp_path, name, current):
     table = tables[name]
     vgs = table.vgs_for(0.13, 160, current, 0.885, 0.3)
-    found = operating_point(tmp_path / "op", table.corner, 0.13, 160, gate=vgs, drain=0.885, bulk=-0.3)
+    found = operating_point(cases, tmp_path / "op", table.corner, 0.13, 160, gate=vgs, drain=0.885, bulk=-0.3)
     assert found["ids"] == pytest.approx(current, rel=0.02)
 
 
 @pytest.mark.parametrize("name, top, bulk", [("tt", 1.2, 0.0), ("ff_cold", 1.0, -0.2)])
-def test_diode_source_for_a_current(tables, tmp_path, name, top, bulk):
+def test_diode_source_for_a_current(tables, cases, tmp_path, name, top, bulk):
     table = tables[name]
     source = table.diode(0.26, 40, 0.5e-3, top, bulk)
-    found = operating_point(tmp_path / "op", table.corner, 0.26, 40, gate=top, drain=top, source=source, bulk=bulk)
+    found = operating_point(cases, tmp_path / "op", table.corner, 0.26, 40, gate=top, drain=top, source=source, bulk=bulk)
     assert found["ids"] == pytest.approx(0.5e-3, rel=0.02)
 
 

@@ -1,11 +1,12 @@
-operating points of the sized devices of tank2g4 at {{ corner.name }}
+operating points of sg13_lv_nmos devices at {{ corner.name }}
 .lib cornerMOSlv.lib mos_{{ corner.process }}
 .temp {{ corner.temperature }}
 {% for device in devices %}
 vd_{{ device.name }} d_{{ device.name }} 0 {{ device.drain }}
 vg_{{ device.name }} g_{{ device.name }} 0 {{ device.gate }}
 vs_{{ device.name }} s_{{ device.name }} 0 {{ device.source }}
-x{{ device.name }} d_{{ device.name }} g_{{ device.name }} s_{{ device.name }} 0 sg13_lv_nmos w={{ device.width }}u l={{ device.length }}u ng={{ device.fingers }}
+vb_{{ device.name }} b_{{ device.name }} 0 {{ device.bulk | default(0) }}
+x{{ device.name }} d_{{ device.name }} g_{{ device.name }} s_{{ device.name }} b_{{ device.name }} sg13_lv_nmos w={{ device.width }}u l={{ device.length }}u ng={{ device.fingers }}
 {% endfor %}
 .control
 op
