@@ -42,6 +42,7 @@ test: build
 
 check-guard-ring: setup
 	$(BIN)/python rules/guard_ring.py build/gds/tank2g4_negm.gds
+	$(BIN)/python rules/guard_ring.py build/gds/tank2g4_core.gds --pair-cell tank2g4_negm
 
 check-solver: setup
 	$(PYTHON_HERE) -m pytest -q tests/test_ideal_tank.py

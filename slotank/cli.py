@@ -6,7 +6,7 @@ from pathlib import Path
 
 from rich.console import Console
 
-from slotank import equations, gmid, greenhouse, layout, render, sizing, spec as specs, spiral, table42
+from slotank import bank, equations, gmid, greenhouse, layout, render, sizing, spec as specs, spiral, table42
 
 console = Console(stderr=True, highlight=False, markup=False, soft_wrap=True)
 BUILD = render.ROOT / "build"
@@ -21,11 +21,11 @@ def _render(spec, out_root):
 
 
 def _layout(spec):
-    cell = spec.negm.cell
-    script = RENDERED / "layout" / f"{cell}.tcl"
-    gds = layout.run_magic(script, render.ROOT, cell, BUILD / "logs" / f"magic_{cell}.log")
-    console.print(f"laid out {gds.relative_to(render.ROOT)}")
-    return gds
+    """Lay out every cell in order, the subcells before the core that places them."""
+    for cell in render.layout_cells(spec):
+        script = RENDERED / "layout" / f"{cell}.tcl"
+        gds = layout.run_magic(script, render.ROOT, cell, BUILD / "logs" / f"magic_{cell}.log")
+        console.print(f"laid out {gds.relative_to(render.ROOT)}")
 
 
 def build(spec):
@@ -67,6 +67,19 @@ def characterise(path):
                 row += f"{values['gm'] / values['ids']:>{width}.2f}"
             print(row)
     print("at VDS of half the corner's supply and VSB 0")
+
+
+def bank_figures(path, view=None):
+    """Print the bank of a sized view by code and corner and its tune span; returns the misses."""
+    name = specs.block_name(path)
+    view = Path(view) if view else specs.view_path(path, name)
+    design = sizing.load_design(path, limits_path(name), BUILD / "gmid", view, BUILD / "bank" / "runs", progress=True)
+    figures = {"tune": design.tune_rows(), "tune_bounds": bank.tune_bounds(limits_path(name))}
+    sizing.bank_report(design, figures, print)
+    misses = bank.bracket_misses(figures["tune"], *figures["tune_bounds"])
+    for miss in misses:
+        console.print(f"slotank bank: {miss}")
+    return misses
 
 
 def design(spec):
@@ -205,6 +218,10 @@ def main(argv=None):
         command = commands.add_parser(name, help=text)
         command.add_argument("spec", type=Path, help="design targets, such as specs/tank2g4.toml")
 
+    command = commands.add_parser("bank", help="print the bank of the sized view by code and corner and check its tune span")
+    command.add_argument("spec", type=Path, help="design targets, such as specs/tank2g4.toml")
+    command.add_argument("--view", type=Path, help="sized view, by default cells/NAME_sizes.toml")
+
     command = commands.add_parser("table42", help="evaluate the resonators of the thesis's Table 4.2")
     command.add_argument("table", type=Path, nargs="?", default=table42.FIXTURE, help="the copied table")
     args = parser.parse_args(argv)
@@ -235,6 +252,8 @@ def main(argv=None):
             return 0
         if args.command == "size":
             return 1 if size(args.spec) else 0
+        if args.command == "bank":
+            return 1 if bank_figures(args.spec, args.view) else 0
         spec = specs.load(args.spec)
         if args.command == "render":
             _render(spec, args.out)
@@ -244,7 +263,7 @@ def main(argv=None):
             return 1
     except (
         specs.SpecError, equations.SolveError, spiral.SpiralError, layout.LayoutError, gmid.CharacteriseError,
-        sizing.SizingError, OSError,
+        sizing.SizingError, bank.BankError, OSError,
     ) as error:
         console.print(f"slotank {args.command}: {error}")
         return 1

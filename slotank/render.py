@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from slotank import inductor3
+from slotank import core, inductor3
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
@@ -16,14 +16,30 @@ def environment():
     )
 
 
+def core_geometry(spec):
+    """The drawn geometry of the core, from the spec's sized view."""
+    from slotank import sizing
+
+    sizes, _ = sizing.read_view(spec.view)
+    return core.geometry(sizes, spec.name, sizing.DEVICE, sizing.SWITCH_LENGTH)
+
+
+def layout_cells(spec):
+    """Cells in the order they are laid out, each a rendered script."""
+    return [spec.negm.cell, *core.cells(spec.name)]
+
+
 def views(spec):
     """Relative paths of the rendered views and the template of each."""
     cell = spec.negm.cell
-    return {
+    found = {
         f"cells/{cell}.spice": "tank2g4_negm.spice.j2",
-        f"layout/{cell}.tcl": "tank2g4_negm.tcl.j2",
-        "models/inductor3.lib": "inductor3.lib.j2",
+        f"cells/{spec.name}_core.spice": "tank2g4_core.spice.j2",
     }
+    for name in layout_cells(spec):
+        found[f"layout/{name}.tcl"] = name.replace(spec.name, "tank2g4", 1) + ".tcl.j2"
+    found["models/inductor3.lib"] = "inductor3.lib.j2"
+    return found
 
 
 def render(spec, out_root):
@@ -38,10 +54,13 @@ def render(spec, out_root):
         except ValueError:
             pass
         sources.append(path.as_posix())
+    geometry = core_geometry(spec)
     written = []
     for relative, template in views(spec).items():
         text = env.get_template(template).render(
             block=spec.name,
+            core=geometry,
+            negm=spec.negm,
             sizes=spec.negm,
             patterns=spec.negm.row_patterns(),
             spec_path=sources[0],

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from slotank import equations, gmid, ngspice, render, spec as specs, spiral
+from slotank import bank, core, equations, gmid, ngspice, render, spec as specs, spiral
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -172,6 +172,11 @@ class Sizes:
     ccor: float
     rcor: float
     bank_c: float
+    bank_bits: int = 5
+    bank_unit_um: float = 7.2
+    bank_switch_fingers: int = 6
+    bank_bias_ohm: float = 40e3
+    bank_fixed: float = 0.7e-12
 
     @property
     def input_width(self):
@@ -251,6 +256,7 @@ class Design:
         self._vcm = {}
         self._input = {}
         self._gate = {}
+        self._bank = {}
 
     # bias
 
@@ -343,15 +349,43 @@ class Design:
         impedance = self.spiral.differential_impedance(self.plan.f0, corner.metal, lscale) + wiring
         return 1 / impedance
 
-    def bank_conductance(self, corner):
-        """Loss of the switched bank at its highest code, from its Q at tt and the switch resistance."""
-        typical = _typical(self.corners)
-        at_tt = self.omega * self.sizes.bank_c / self.plan.bank_q
+    def bank_unit(self, corner):
+        """The bank's unit, bias resistor and fixed capacitor at a corner, from an .op of the devices."""
+        if corner.name not in self._bank:
+            sizes = self.sizes
+            self._bank[corner.name] = bank.characterise(
+                corner, corner.vdd, sizes.bank_switch_fingers, sizes.bank_unit_um,
+                core.resistor(sizes.bank_bias_ohm, core.BANK_BIAS_WIDTH, "bank bias resistor"),
+                core.capacitor(sizes.bank_fixed / 2, "half of the fixed capacitor"),
+                self.run_folder / f"bank-{corner.name}", self.block,
+            )
+        return self._bank[corner.name]
 
-        def on_resistance(item):
-            return 1 / item.table.point(SWITCH_LENGTH, item.vdd, 0.0, 0.0)["gds"]
+    def bank_conductance(self, corner, code=None):
+        """Differential conductance of the bank at f0, at its highest code unless another is given."""
+        code = bank.CODES - 1 if code is None else code
+        return bank.admittance(self.bank_unit(corner), code, self.omega).real
 
-        return at_tt * on_resistance(corner) / on_resistance(typical)
+    def tune_frequency(self, corner, code, lscale):
+        """Resonance at a bank code with the negative-gm pair at qcode 0, as the tune bench runs it."""
+        current = self.code_current(corner, 0)
+        capacitance = self.device_capacitance(corner, current)
+        return bank.resonance(self.bank_unit(corner), code, capacitance, self.spiral, corner.metal, lscale, self.plan.f0)
+
+    def tune_rows(self):
+        """Resonance at the codes of least and most capacitance, by corner and spiral_lscale."""
+        rows = []
+        for corner in self.corners:
+            for lscale in sorted({*self.plan.lscales, 1.0}):
+                rows.append(
+                    {
+                        "corner": corner.name,
+                        "lscale": lscale,
+                        "fmax": self.tune_frequency(corner, 0, lscale),
+                        "fmin": self.tune_frequency(corner, bank.CODES - 1, lscale),
+                    }
+                )
+        return rows
 
     def gate_network(self, device):
         """Half-circuit admittances of an input device between its gate behind Ccor and Rcor and its drain."""
@@ -506,12 +540,9 @@ class Design:
         omega = self.omega
         _, _, inp = self.input_bias(corner, corner.vdd)
         _, neg = self.negm_bias(corner, current, corner.vdd)
-        negm_cross = neg["cgd"] + neg["cgdol"]
-        negm_gate = neg["cgg"] + neg["cgsol"] + neg["cgdol"] - negm_cross
-
         tank = self.spiral_admittance(corner, lscale, wiring) + self.bank_conductance(corner)
         y_gg, y_go, y_og, y_oo = self.gate_network(inp)
-        y_oo += 2 * tank + neg["gds"] - neg["gm"] + 1j * omega * (negm_gate + neg["cjd"] + 4 * negm_cross)
+        y_oo += 2 * tank + neg["gds"] - neg["gm"] + 1j * omega * _negm_capacitance(neg)
 
         # bank capacitance that puts the output node's susceptance to zero at f0
         seen = y_oo - y_og * y_go / y_gg
@@ -521,6 +552,15 @@ class Design:
         y_oo += 2j * omega * added
         matrix = np.array([[y_gg, y_go], [y_og, y_oo]])
         return matrix, tank, inp, neg, added
+
+    def device_capacitance(self, corner, current):
+        """Differential capacitance that both pairs put on the tank at f0, the input pair through its gate network."""
+        _, _, inp = self.input_bias(corner, corner.vdd)
+        _, neg = self.negm_bias(corner, current, corner.vdd)
+        y_gg, y_go, y_og, y_oo = self.gate_network(inp)
+        y_oo += 1j * self.omega * _negm_capacitance(neg)
+        seen = y_oo - y_og * y_go / y_gg
+        return seen.imag / (2 * self.omega)
 
     def noise(self, corner, current=None):
         """Input-referred differential noise density at f0 and its parts, at the trimmed tail."""
@@ -602,6 +642,13 @@ class Design:
         return 20 * math.log10(output_small / output_large), output_large, output_small
 
 
+def _negm_capacitance(device):
+    """Capacitance of one output node to ground from the cross-coupled pair, its Cgd counted four times."""
+    cross = device["cgd"] + device["cgdol"]
+    gate = device["cgg"] + device["cgsol"] + device["cgdol"] - cross
+    return gate + device["cjd"] + 4 * cross
+
+
 def _round_up(value, step):
     return math.ceil(value / step - 1e-9) * step
 
@@ -644,7 +691,8 @@ def choose(plan, corners, spiral_model, block="tank2g4", run_folder=None):
     tail = plan.tail_voltage
     vgs = table.vgs_for_gmid(plan.input_length, plan.input_gm_id, vdd - tail, tail)
     density = table.point(plan.input_length, vgs, vdd - tail, tail)["ids"]
-    input_fingers = max(1, round(plan.input_tail / 2 / density / FINGER_WIDTH))
+    quad = 2 * core.INPUT_ROWS * core.INPUT_FINGERS_PER_UNIT
+    input_fingers = max(quad, quad * round(plan.input_tail / 2 / density / FINGER_WIDTH / quad))
     replica_fingers = max(1, round(plan.vcm_current / density / FINGER_WIDTH))
     vcm = tail + vgs
     bottom = round(tail / plan.vcm_current, -1)
@@ -675,6 +723,11 @@ def choose(plan, corners, spiral_model, block="tank2g4", run_folder=None):
     rcor = round(inductance / spiral_model.dc_resistance(typical.metal) / ccor)
     sizes = replace(sizes, ccor=ccor, rcor=rcor)
 
+    # bank switch and plate for the switched span at the plan's Q at tt
+    folder = Design(plan, sizes, corners, spiral_model, block, run_folder).run_folder / "bank"
+    choice = bank.choose(bank_c, plan.bank_q, typical, vdd, omega, folder, block)
+    sizes = replace(sizes, bank_unit_um=choice.plate_um, bank_switch_fingers=choice.switch_fingers, bank_bias_ohm=bank.BIAS_OHM)
+
     # negative-gm pair at its gm/ID at the hottest trim
     slow = max(corners, key=lambda corner: corner.temperature)
     for _ in range(6):
@@ -687,8 +740,27 @@ def choose(plan, corners, spiral_model, block="tank2g4", run_folder=None):
             break
         sizes = replace(sizes, negm_fingers=fingers)
 
-    # the qcode range, set by the extreme corners
-    return _dac(plan, sizes, corners, spiral_model, block, run_folder)
+    # the qcode range, set by the extreme corners, then the fixed capacitor
+    sizes = _dac(plan, sizes, corners, spiral_model, block, run_folder)
+    return _fixed(plan, sizes, corners, spiral_model, block, run_folder)
+
+
+def _fixed(plan, sizes, corners, spiral_model, block, run_folder):
+    """Fixed capacitor that puts the resonance at code 0 on the top of the bank's span at tt."""
+    design = Design(plan, sizes, corners, spiral_model, block, run_folder)
+    typical = _typical(corners)
+    unit = replace(design.bank_unit(typical), fixed=0.0)
+    capacitance = design.device_capacitance(typical, design.code_current(typical, 0))
+    missing = -bank.susceptance(unit, 0, capacitance, spiral_model, typical.metal, 1.0, plan.bank_high)
+    fixed = missing / (2 * math.pi * plan.bank_high)
+    if fixed <= 0:
+        raise bank.BankError(
+            f"no bank of {bank.CODES} codes reaches {plan.bank_high / 1e9:g} GHz at code 0: at tt the devices and the "
+            f"switched units alone hold {-fixed * 1e12:.3g} pF more than resonates there"
+        )
+    scale = design.bank_unit(typical).fixed / (2 * core.capacitor(sizes.bank_fixed / 2, "half of the fixed capacitor").capacitance)
+    half = core.capacitor(fixed / scale / 2, "half of the fixed capacitor")
+    return replace(sizes, bank_fixed=2 * half.capacitance)
 
 
 def _with_reference(plan, sizes, reference_fingers):
@@ -756,6 +828,11 @@ VIEW_KEYS = (
     ("input_network", "ccor_pf", "ccor", 1e-12),
     ("input_network", "rcor_ohm", "rcor", 1.0),
     ("bank", "switched_pf", "bank_c", 1e-12),
+    ("bank", "bits", "bank_bits", None),
+    ("bank", "unit_um", "bank_unit_um", 1.0),
+    ("bank", "switch_fingers", "bank_switch_fingers", None),
+    ("bank", "bias_ohm", "bank_bias_ohm", 1.0),
+    ("bank", "fixed_pf", "bank_fixed", 1e-12),
 )
 
 
@@ -832,10 +909,16 @@ def read_view(path):
 # checks and the printed tables
 
 
-def checks(design):
-    """Every reach, floor, step, supply and noise figure with its bound, and the misses named."""
+def checks(design, tune_bounds):
+    """Every reach, floor, step, tune, supply and noise figure with its bound, and the misses named."""
     plan = design.plan
     misses = []
+    typical = _typical(design.corners)
+    tune = design.tune_rows()
+    misses += bank.bracket_misses(tune, *tune_bounds)
+    top = bank.admittance(design.bank_unit(typical), bank.CODES - 1, design.omega, fixed=False)
+    if top.imag / top.real < plan.bank_q:
+        misses.append(f"tt: the bank's Q at its top code is {top.imag / top.real:.3g}, below {plan.bank_q:g}")
     reach = design.reach_rows()
     for row in reach:
         where = f"{row['corner']} at spiral_lscale {row['lscale']:g}"
@@ -864,7 +947,7 @@ def checks(design):
                 f"{corner.name}: input-referred noise {noise[corner.name][0] * 1e9:.3f} nV/rtHz, "
                 f"above the plan's {plan.noise_plan * 1e9:g} nV/rtHz"
             )
-    return {"reach": reach, "steps": steps, "supply": supply, "noise": noise}, misses
+    return {"reach": reach, "steps": steps, "supply": supply, "noise": noise, "tune": tune, "tune_bounds": tune_bounds}, misses
 
 
 def report(design, figures, stream):
@@ -890,7 +973,11 @@ def report(design, figures, stream):
         line(f"{name:<34}{fingers:>9}{fingers * FINGER_WIDTH:>9g}{length:>7g}")
     line(f"Ccor {sizes.ccor * 1e12:g} pF and Rcor {sizes.rcor:g} ohm a side, RcorCcor {sizes.ccor * sizes.rcor * 1e9:.3f} ns")
     line(f"common-mode generator: rppd {sizes.vcm_top:g} ohm from vdd and {sizes.vcm_bottom:g} ohm to vss")
-    line(f"bank switched capacitance at its highest code {sizes.bank_c * 1e12:.3f} pF differential, Q {plan.bank_q:g} at tt")
+    line(
+        f"bank of {bank.CODES} codes: units of two {sizes.bank_unit_um:g} um cap_cmim plates and a switch of "
+        f"{sizes.bank_switch_fingers} fingers, rppd of {sizes.bank_bias_ohm:g} ohm from each switch node, "
+        f"fixed capacitor {sizes.bank_fixed * 1e12:.4g} pF"
+    )
     line()
 
     line(f"bias at each corner's own supply, reference {plan.reference * 1e6:g} uA times ibias_scale")
@@ -968,11 +1055,49 @@ def report(design, figures, stream):
     line("gain is the differential voltage gain at f0 through Ccor")
     line()
 
+    bank_report(design, figures, line)
+
     drop, large, small = design.compression(typical)
     line(
         f"compression at tt with {plan.compression_input * 1e3:g} mV differential input at f0: {drop:.2f} dB "
         f"(stretch row limit 1 dB), output {large * 1e3:.1f} mV against {small * 1e3:.1f} mV linear"
     )
+
+
+def bank_report(design, figures, line):
+    corners = design.corners
+    omega = design.omega
+    units = {corner.name: design.bank_unit(corner) for corner in corners}
+    line(f"bank at f0, differential, fixed capacitor included; G is the conductance the bank adds to the tank")
+    line(f"{'fcode':<6}" + "".join(f"{corner.name + ' pF':>12}{'G mS':>8}" for corner in corners) + f"{'f0 tt GHz':>11}{'step MHz':>10}")
+    typical = _typical(corners)
+    frequencies = [design.tune_frequency(typical, code, 1.0) for code in range(bank.CODES)]
+    for code in range(bank.CODES):
+        row = f"{code:<6}"
+        for corner in corners:
+            value = bank.admittance(units[corner.name], code, omega)
+            row += f"{value.imag / omega * 1e12:>12.4f}{value.real * 1e3:>8.4f}"
+        step = frequencies[code - 1] - frequencies[code] if code else math.nan
+        line(row + f"{frequencies[code] / 1e9:>11.4f}{step / 1e6:>10.2f}")
+    for corner in corners:
+        unit = units[corner.name]
+        top = bank.admittance(unit, bank.CODES - 1, omega, fixed=False)
+        line(
+            f"{corner.name}: switch on {1 / unit.on.conductance:.2f} ohm, plate {unit.plate * 1e15:.2f} fF, "
+            f"switch node off {unit.off.drain * 1e15:.2f} and {unit.off.source * 1e15:.2f} fF, "
+            f"bias {unit.bias / 1e3:.2f} kohm, Q of the switched units at the top code {top.imag / top.real:.1f}"
+        )
+    line()
+
+    low_max, high_min = figures["tune_bounds"]
+    line(
+        f"tune: resonance at qcode 0, fcode {bank.CODES - 1} at most {low_max / 1e9:g} GHz and fcode 0 at least "
+        f"{high_min / 1e9:g} GHz"
+    )
+    line(f"{'corner':<9}{'lscale':>7}{'fcode 31 GHz':>14}{'fcode 0 GHz':>13}")
+    for row in figures["tune"]:
+        line(f"{row['corner']:<9}{row['lscale']:>7g}{row['fmin'] / 1e9:>14.4f}{row['fmax'] / 1e9:>13.4f}")
+    line()
 
 
 def characterised(limits, cache, progress=True, workers=None):
@@ -992,7 +1117,7 @@ def run(spec_path, limits, cache, out, stream, progress=True, workers=None):
     folder = Path(cache).parent / "size" / "runs"
     sizes = choose(plan, sizing_corners, spiral_model, name, folder)
     design = Design(plan, sizes, sizing_corners, spiral_model, name, folder)
-    figures, misses = checks(design)
+    figures, misses = checks(design, bank.tune_bounds(limits))
     report(design, figures, stream)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

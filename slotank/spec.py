@@ -169,6 +169,7 @@ class Corner:
     temperature: float
     params: dict
     resistor: str = "typ"
+    capacitor: str = "typ"
 
 
 def load_corners(path):
@@ -197,6 +198,7 @@ def load_corners(path):
                 temperature=_get(entry, "temp", float, where),
                 params={key: float(value) for key, value in params.items()},
                 resistor=entry.get("res", "typ"),
+                capacitor=entry.get("cap", "typ"),
             )
         )
     return corners

@@ -11,13 +11,14 @@ from pathlib import Path
 
 import pytest
 
-from slotank import sizing
+from slotank import bank, sizing
 from slotank.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "tank2g4.toml"
 LIMITS = ROOT / "signoff" / "tank2g4.limits.toml"
 VIEW = ROOT / "cells" / "tank2g4_sizes.toml"
+TUNE_BOUNDS = bank.tune_bounds(LIMITS)
 
 # how far past or inside a bound the plan is set
 NUDGE = 1e-6
@@ -119,15 +120,16 @@ def bias(design):
     return supply, noise
 
 
-def check_misses(monkeypatch, design, reach=(), steps=(), supply=None, noise=None):
+def check_misses(monkeypatch, design, reach=(), steps=(), supply=None, noise=None, tune=()):
     """Misses of sizing.checks on stored figures, with passing figures where none are given."""
     supply = supply or {corner.name: {"reference": 0.0} for corner in design.corners}
     noise = noise or {corner.name: (0.0, {}, 1.0) for corner in design.corners}
+    monkeypatch.setattr(sizing.Design, "tune_rows", lambda self: list(tune))
     monkeypatch.setattr(sizing.Design, "reach_rows", lambda self: list(reach))
     monkeypatch.setattr(sizing.Design, "step_rows", lambda self: list(steps))
     monkeypatch.setattr(sizing.Design, "supply", lambda self, corner, vdd: supply[corner.name])
     monkeypatch.setattr(sizing.Design, "noise", lambda self, corner: noise[corner.name])
-    _, misses = sizing.checks(design)
+    _, misses = sizing.checks(design, TUNE_BOUNDS)
     return misses
 
 
@@ -397,10 +399,10 @@ def test_corners_without_tt_are_refused(design):
         sizing.report(variant(design, corners=others), {}, io.StringIO())
 
 
-def test_bank_loss_without_tt_is_refused(design):
+def test_bank_check_without_tt_is_refused(design):
     others = [corner for corner in design.corners if corner.name != "tt"]
     with pytest.raises(SizingError, match="no corner named tt"):
-        variant(design, corners=others).bank_conductance(others[0])
+        sizing.checks(variant(design, corners=others), TUNE_BOUNDS)
 
 
 # the sized view
@@ -436,9 +438,16 @@ def test_committed_view_holds_positive_sizes():
 
 
 def test_bank_by_hand(design):
+    # each switched unit is Cu, Ron and Cu in series, which adds (w0 Cu/2)^2 Ron of conductance
     plan, sizes = design.plan, design.sizes
     typical = corner_named(design.corners, "tt")
-    assert design.bank_conductance(typical) == pytest.approx(2 * math.pi * plan.f0 * sizes.bank_c / plan.bank_q, rel=1e-9)
+    unit = design.bank_unit(typical)
+    omega = 2 * math.pi * plan.f0
+    by_hand = (bank.CODES - 1) * (omega * unit.plate / 2) ** 2 / unit.on.conductance
+    switches = bank.admittance(replace(unit, bias=math.inf), bank.CODES - 1, omega, fixed=False).real
+    print(f"switch conductance at the top code {switches * 1e3:.4f} mS, by hand {by_hand * 1e3:.4f} mS")
+    assert switches == pytest.approx(by_hand, rel=0.05)
+    assert design.bank_conductance(typical) > switches
 
     inductance = design.spiral.inductance(plan.f0, typical.metal)
     by_hand = (1 / plan.bank_low**2 - 1 / plan.bank_high**2) / (4 * math.pi**2 * inductance)
