@@ -80,23 +80,27 @@ Steps
 -----
 
 1. The input pair is sized at gm/ID 14.5 at tt, with 1 mA a device and the
-   tail node at 0.35 V.
+   tail node at 0.35 V. Its fingers are a multiple of eight, so that it fills
+   two mirrored rows of ABBA units.
 2. The common-mode generator takes a replica of two fingers and the two
    resistors that put the tail node at 0.35 V with 20 uA at tt. Its common-mode
    voltage and current at each corner come from an .op of the generator.
 3. Ccor is 10 times the largest gate capacitance with Miller over the corners,
    rounded up to 0.1 pF. The Miller gain is that of one side at the target Q.
    Rcor follows from RcorCcor = L/Rs(DC) with L and Rs(DC) of the spiral at tt.
-4. The negative-gm pair is sized so that it runs at gm/ID 15 at the trim of
+4. The bank's switch and plates are sized for its span and Q, as the Bank
+   page describes.
+5. The negative-gm pair is sized so that it runs at gm/ID 15 at the trim of
    ss_hot with spiral_lscale 0.95, the highest current any corner needs. Its
    fingers are a multiple of eight, so that it fills two mirrored rows of ABBA
    units.
-5. The qcode range is set from the tables at every corner and both
+6. The qcode range is set from the tables at every corner and both
    spiral_lscale values. The reference's finger count is the largest, and the
    base leg the largest, for which the top code gives at least 1.2 times the
    Gneg needed with the wiring allowance and code 0 at most 0.8 times the Gneg
    needed without it. The mirrors' own errors are then settled on the checks.
    The mirrors are 1 um long, the longest swept length.
+7. The bank's fixed capacitor puts the resonance at code 0 at 2.75 GHz at tt.
 
 Tank conductance
 ----------------
@@ -114,15 +118,13 @@ wiring               0.5 ohm in series with the LC loop, the plan's wiring allow
 input pair           half the drain conductance of an input device, and the loss that
                      Cgd feeds back through the gate network of Ccor and Rcor
 negative-gm pair     half the drain conductance of a device at the trimmed current
-bank                 w0 C over 40 at tt for the switched capacitance of the highest
-                     code, scaled at other corners by the switch's on-resistance
+bank                 the conductance of the bank at its highest code at the corner, from
+                     the bank model of the Bank page
 ===================  ===================================================================
 
-The bank is not built yet. Its switched capacitance is the one that spans 2.10
-to 2.75 GHz with the spiral's L at tt (0.998 pF differential), and its loss is
-that of a bank Q of 40 at tt, the bound the bank must meet. The switch
-on-resistance ratio between corners is read from the tables at VDS 0 with the
-gate at the corner's supply.
+The bank's loss is largest at its highest code, where every switch is on, and
+that figure is counted at every corner so that the reach holds wherever the
+trim puts fcode.
 
 Checks
 ------
@@ -172,38 +174,40 @@ Results
 -------
 
 These are the figures of ``slotank size specs/tank2g4.toml`` at commit
-916bbbd, before layout.
+fa9193c, before layout.
 
 =========================  =======================================
 device                     size
 =========================  =======================================
-input pair, each           82 fingers of 2 um, L 0.13 um (164 um)
+input pair, each           80 fingers of 2 um, L 0.13 um (160 um)
 negative-gm pair, each     56 fingers of 2 um, L 0.13 um (112 um)
-mirror reference           11 fingers, L 1 um
-input pair tail            440 fingers, L 1 um
-qcode base leg             13 fingers, L 1 um
+mirror reference           10 fingers, L 1 um
+input pair tail            400 fingers, L 1 um
+qcode base leg             11 fingers, L 1 um
 qcode0 to qcode7 legs      1 to 128 fingers, L 1 um
 qcode0 to qcode7 switches  1, 1, 1, 1, 2, 4, 8 and 16 fingers, L 0.13 um
 common-mode replica        2 fingers, L 0.13 um
 rppd of the generator      16.61 kohm from vdd, 17.5 kohm to vss
-Ccor, Rcor                 7.1 pF and 270 ohm a side
+Ccor, Rcor                 6.9 pF and 278 ohm a side
+bank                       plates of 6.95 um, switches of 8 fingers,
+                           fixed capacitor 1.067 pF (the Bank page)
 =========================  =======================================
 
 ==========  ===========  ==========  =============  ===========  ============  ===========  ============
 corner      need mS      trim mA     gm/ID at trim  worst reach  worst floor   worst step   supply mA
 ==========  ===========  ==========  =============  ===========  ============  ===========  ============
-tt          1.917        0.359       21.4           2.261        0.338         0.520        3.385
-ss_hot      2.889        0.730       15.8           1.239        0.153         0.312        3.051
-ff_cold     1.298        0.194       26.8           3.952        0.751         0.834        3.771
+tt          1.932        0.363       21.3           2.366        0.310         0.557        3.484
+ss_hot      3.051        0.789       15.5           1.242        0.132         0.293        3.137
+ff_cold     1.244        0.183       27.2           4.338        0.747         0.923        3.881
 ==========  ===========  ==========  =============  ===========  ============  ===========  ============
 
 The need and trim are at spiral_lscale 1 with the wiring allowance. The top
-code carries 1.316 mA at tt at 1.2 V and the base leg alone 0.069 mA. With 128
-codes over the same range the worst step would be 1.64, inside the bound, so
+code carries 1.423 mA at tt at 1.2 V and the base leg alone 0.065 mA. With 128
+codes over the same range the worst step would be 1.89, inside the bound, so
 the 256 codes are kept for margin rather than forced by the step check. The reach
 and floor columns give the worse of the two spiral_lscale values. The
-predicted noise is 1.84 nV/rtHz at tt, 2.56 nV/rtHz at ss_hot and
-1.43 nV/rtHz at ff_cold. The compression estimate at tt is 6.2 dB, so the
+predicted noise is 1.86 nV/rtHz at tt, 2.63 nV/rtHz at ss_hot and
+1.44 nV/rtHz at ff_cold. The compression estimate at tt is 6.3 dB, so the
 stretch row is not met.
 
 Comparison with ngspice
@@ -219,15 +223,15 @@ to the prediction.
 ==================================  ==========  ==========  ===========
 figure                              ngspice     predicted   tolerance
 ==================================  ==========  ==========  ===========
-trim current at tt                  0.3567 mA   0.3588 mA   printed
-trim current at ss_hot              0.7254 mA   0.7295 mA   printed
-net Gneg of the pair at tt          1.756 mS    1.764 mS    15 %
-net Gneg of the pair at ss_hot      2.618 mS    2.629 mS    15 %
-noise at tt, nV/rtHz                1.843       1.838       15 %
-noise at ss_hot, nV/rtHz            2.569       2.565       15 %
-compression at tt, 100 mV           5.90 dB     6.23 dB     1.5 dB
+trim current at tt                  0.3605 mA   0.3625 mA   printed
+trim current at ss_hot              0.7847 mA   0.7885 mA   printed
+net Gneg of the pair at tt          1.770 mS    1.777 mS    15 %
+net Gneg of the pair at ss_hot      2.765 mS    2.777 mS    15 %
+noise at tt, nV/rtHz                1.863       1.858       15 %
+noise at ss_hot, nV/rtHz            2.632       2.627       15 %
+compression at tt, 100 mV           5.90 dB     6.29 dB     1.5 dB
 ==================================  ==========  ==========  ===========
 
 The net Gneg is Gneg less half the pair's drain conductance, taken in ngspice
 from the pair alone at the trimmed current at f0. The ngspice figures are
-those of a run of the test file at commit 916bbbd.
+those of a run of the test file at commit fa9193c.
