@@ -1,7 +1,7 @@
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
+
+from slotank.spec import PairSizes
 
 # kit values of cap_cmim at 27 C and the Magic generator's largest plate
 CMIM_AREA = 1.5e-15
@@ -91,21 +91,6 @@ def resistor(resistance, width_um, where):
 
 
 @dataclass(frozen=True)
-class InputPair:
-    cell: str
-    device: str
-    fingers: int
-    finger_width_um: float
-    length_um: float
-    fingers_per_unit: int
-    rows: int
-
-    @property
-    def width_um(self):
-        return self.fingers * self.finger_width_um
-
-
-@dataclass(frozen=True)
 class Bias:
     cell: str
     device: str
@@ -155,7 +140,7 @@ class Bank:
 @dataclass(frozen=True)
 class Core:
     cell: str
-    input: InputPair
+    input: PairSizes
     bias: Bias
     network: Network
     bank: Bank
@@ -185,7 +170,7 @@ def geometry(sizes, block, device, switch_length_um):
         raise CoreError(f"the input pair's {sizes.input_fingers} fingers do not fill {rows} rows of ABBA units of {fingers_per_unit}")
     return Core(
         cell=f"{block}_core",
-        input=InputPair(f"{block}_input", device, sizes.input_fingers, FINGER_WIDTH, sizes.input_length, fingers_per_unit, rows),
+        input=PairSizes(f"{block}_input", device, sizes.input_fingers, FINGER_WIDTH, sizes.input_length, fingers_per_unit, rows),
         bias=Bias(
             cell=f"{block}_bias", device=device, finger_width_um=FINGER_WIDTH,
             mirror_length_um=sizes.mirror_length, switch_length_um=switch_length_um,

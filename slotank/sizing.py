@@ -21,11 +21,6 @@ NEGM_ROWS = 2
 # mirrors take the longest swept length, for output resistance and matching
 MIRROR_LENGTH = max(gmid.LENGTHS)
 
-# kit values of rppd at 27 C, from its model card
-RPPD_SHEET = 260.0
-RPPD_HEAD = 35e-6
-RPPD_WIDTH = 1.0
-
 
 class SizingError(ValueError):
     pass
@@ -197,10 +192,6 @@ class Sizes:
         return 2**self.bits - 1
 
 
-def _rppd_length(resistance):
-    return (resistance - 2 * RPPD_HEAD / (RPPD_WIDTH * 1e-6)) / RPPD_SHEET * RPPD_WIDTH
-
-
 def vcm_generator(sizes, corner, vdd, folder, block):
     """Common-mode voltage and branch current of the replica generator, from an .op."""
     text = render.environment().get_template("vcm_bias.sp.j2").render(
@@ -208,9 +199,9 @@ def vcm_generator(sizes, corner, vdd, folder, block):
         corner=corner,
         vdd=vdd,
         resistor_corner=corner.resistor,
-        width_um=RPPD_WIDTH,
-        top_um=round(_rppd_length(sizes.vcm_top), 2),
-        bottom_um=round(_rppd_length(sizes.vcm_bottom), 2),
+        width_um=core.VCM_WIDTH,
+        top_um=core.resistor(sizes.vcm_top, core.VCM_WIDTH, "common-mode resistor to vdd").length_um,
+        bottom_um=core.resistor(sizes.vcm_bottom, core.VCM_WIDTH, "common-mode resistor to vss").length_um,
         device=DEVICE,
         replica_width_um=sizes.replica_fingers * FINGER_WIDTH,
         replica_length_um=sizes.input_length,
@@ -854,7 +845,7 @@ def view_text(design, source):
                  ("fingers_per_unit", NEGM_FINGERS_PER_UNIT), ("rows", NEGM_ROWS)],
         "mirror": [("device", DEVICE), ("finger_width_um", FINGER_WIDTH)],
         "qcode": [("switch_length_um", SWITCH_LENGTH)],
-        "vcm": [("replica_length_um", sizes.input_length), ("rppd_width_um", RPPD_WIDTH)],
+        "vcm": [("replica_length_um", sizes.input_length), ("rppd_width_um", core.VCM_WIDTH)],
     }
     for section, entries in sections.items():
         lines.append(f"[{section}]")

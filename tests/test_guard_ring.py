@@ -174,6 +174,12 @@ def test_built_cell_passes():
     assert_passes(BUILT)
 
 
+def test_built_core_passes_on_the_negative_gm_pair():
+    core = BUILT.with_name("tank2g4_core.gds")
+    assert core.is_file(), "build/gds/tank2g4_core.gds is not built, run make build first"
+    assert_passes(core, "--pair-cell", "tank2g4_negm")
+
+
 def test_fresh_build_passes(tmp_path):
     design = spec.load(ROOT / "specs" / "tank2g4.toml")
     render.render(design, tmp_path)
