@@ -43,6 +43,7 @@ PLAN_KEYS = (
     ("q_step", "q_step", 1.0),
     ("ccor_ratio", "ccor_ratio", 1.0),
     ("wiring_ohm", "wiring", 1.0),
+    ("wiring_pf", "wiring_capacitance", 1e-12),
     ("bank_q", "bank_q", 1.0),
     ("bank_low_ghz", "bank_low", 1e9),
     ("bank_high_ghz", "bank_high", 1e9),
@@ -71,6 +72,7 @@ class Plan:
     q_step: float
     ccor_ratio: float
     wiring: float
+    wiring_capacitance: float
     bank_q: float
     bank_low: float
     bank_high: float
@@ -360,7 +362,7 @@ class Design:
     def tune_frequency(self, corner, code, lscale):
         """Resonance at a bank code with the negative-gm pair at qcode 0, as the tune bench runs it."""
         current = self.code_current(corner, 0)
-        capacitance = self.device_capacitance(corner, current)
+        capacitance = self.device_capacitance(corner, current) + self.plan.wiring_capacitance
         return bank.resonance(self.bank_unit(corner), code, capacitance, self.spiral, corner.metal, lscale, self.plan.f0)
 
     def tune_rows(self):
@@ -741,7 +743,7 @@ def _fixed(plan, sizes, corners, spiral_model, block, run_folder):
     design = Design(plan, sizes, corners, spiral_model, block, run_folder)
     typical = _typical(corners)
     unit = replace(design.bank_unit(typical), fixed=0.0)
-    capacitance = design.device_capacitance(typical, design.code_current(typical, 0))
+    capacitance = design.device_capacitance(typical, design.code_current(typical, 0)) + plan.wiring_capacitance
     missing = -bank.susceptance(unit, 0, capacitance, spiral_model, typical.metal, 1.0, plan.bank_high)
     fixed = missing / (2 * math.pi * plan.bank_high)
     if fixed <= 0:

@@ -97,11 +97,11 @@ def test_smaller_bank_misses_and_names_the_corner(design, backwards):
 
 
 def test_resonance_by_hand(design):
-    # with the spiral's L at f0 and every capacitance at f0, w0^2 L C = 1
+    # with the spiral's L and every capacitance, the wiring allowance among them, w0^2 L C = 1
     typical = corner_named(design.corners, "tt")
     unit = design.bank_unit(typical)
     current = design.code_current(typical, 0)
-    devices = design.device_capacitance(typical, current)
+    devices = design.device_capacitance(typical, current) + design.plan.wiring_capacitance
     frequency = design.tune_frequency(typical, 0, 1.0)
     omega = 2 * math.pi * frequency
     inductance = design.spiral.inductance(frequency, typical.metal)

@@ -87,7 +87,7 @@ def test_ccor_plates_add_up_to_the_view(rendered):
     sizes = sizing.read_view(ROOT / "cells" / "tank2g4_sizes.toml")[0]
     _, instances = subckt((cells / "tank2g4_core.spice").read_text(), "tank2g4_network")
     for gate, source in (("gate_p", "inp"), ("gate_n", "inn")):
-        plates = [parameters(fields) for fields in instances if fields[1:4] == [source, gate, "cap_cmim"]]
+        plates = [parameters(fields) for fields in instances if fields[1:4] == [gate, source, "cap_cmim"]]
         total = sum(
             1.5e-15 * microns(plate["w"]) * microns(plate["l"]) + 0.04e-15 * 2 * (microns(plate["w"]) + microns(plate["l"]))
             for plate in plates
