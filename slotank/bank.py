@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -83,6 +83,15 @@ def _characterise(corner, vdd, switch_fingers, plate_um, bias, fixed, folder, bl
     return Characterised(unit("on"), unit("off"), values["plate_f"], values["bias_ohm"], values["fixed_f"])
 
 
+def with_wiring(unit, node):
+    """The unit with the layout's wiring capacitance added on each switch node."""
+    return replace(
+        unit,
+        on=replace(unit.on, drain=unit.on.drain + node, source=unit.on.source + node),
+        off=replace(unit.off, drain=unit.off.drain + node, source=unit.off.source + node),
+    )
+
+
 def bit_admittance(omega, units, plate, switch, bias):
     """Differential admittance of the units of one bit, with their joined switch nodes and bias resistors."""
     cu = 1j * omega * plate * units
@@ -123,12 +132,15 @@ def _plate_for(switched, unit, omega):
     return brentq(excess, switched / CODES, 40 * switched / CODES, xtol=1e-19)
 
 
-def choose(switched, quality, corner, vdd, omega, folder, block="tank2g4"):
-    """Smallest switch whose bank, with the plate that gives the switched span, has the Q asked at its top code."""
+def choose(switched, quality, corner, vdd, omega, folder, block="tank2g4", node=0.0):
+    """Smallest switch whose bank, with the plate that gives the switched span, has the Q asked at its top code.
+
+    node is the layout's wiring capacitance on each switch node of a unit.
+    """
     bias = core.resistor(BIAS_OHM, core.BANK_BIAS_WIDTH, "bank bias resistor")
     fixed = core.Capacitor(core.CMIM_SIDE_MIN, 1)
     for fingers in range(1, SWITCH_FINGERS_MAX + 1):
-        first = characterise(corner, vdd, fingers, 10.0, bias, fixed, Path(folder) / f"switch-{fingers}", block)
+        first = with_wiring(characterise(corner, vdd, fingers, 10.0, bias, fixed, Path(folder) / f"switch-{fingers}", block), node)
         per_area = first.plate / core.cmim_capacitance(10.0, 10.0)
         plate = _plate_for(switched, first, omega)
         side = core.cmim_side(plate / per_area)

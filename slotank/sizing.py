@@ -44,6 +44,7 @@ PLAN_KEYS = (
     ("ccor_ratio", "ccor_ratio", 1.0),
     ("wiring_ohm", "wiring", 1.0),
     ("wiring_pf", "wiring_capacitance", 1e-12),
+    ("switch_node_ff", "switch_node_capacitance", 1e-15),
     ("bank_q", "bank_q", 1.0),
     ("bank_low_ghz", "bank_low", 1e9),
     ("bank_high_ghz", "bank_high", 1e9),
@@ -73,6 +74,7 @@ class Plan:
     ccor_ratio: float
     wiring: float
     wiring_capacitance: float
+    switch_node_capacitance: float
     bank_q: float
     bank_low: float
     bank_high: float
@@ -343,15 +345,16 @@ class Design:
         return 1 / impedance
 
     def bank_unit(self, corner):
-        """The bank's unit, bias resistor and fixed capacitor at a corner, from an .op of the devices."""
+        """The bank's unit, bias resistor and fixed capacitor at a corner, from an .op of the devices and the wiring allowance."""
         if corner.name not in self._bank:
             sizes = self.sizes
-            self._bank[corner.name] = bank.characterise(
+            unit = bank.characterise(
                 corner, corner.vdd, sizes.bank_switch_fingers, sizes.bank_unit_um,
                 core.resistor(sizes.bank_bias_ohm, core.BANK_BIAS_WIDTH, "bank bias resistor"),
                 core.capacitor(sizes.bank_fixed / 2, "half of the fixed capacitor"),
                 self.run_folder / f"bank-{corner.name}", self.block,
             )
+            self._bank[corner.name] = bank.with_wiring(unit, self.plan.switch_node_capacitance)
         return self._bank[corner.name]
 
     def bank_conductance(self, corner, code=None):
@@ -718,7 +721,7 @@ def choose(plan, corners, spiral_model, block="tank2g4", run_folder=None):
 
     # bank switch and plate for the switched span at the plan's Q at tt
     folder = Design(plan, sizes, corners, spiral_model, block, run_folder).run_folder / "bank"
-    choice = bank.choose(bank_c, plan.bank_q, typical, vdd, omega, folder, block)
+    choice = bank.choose(bank_c, plan.bank_q, typical, vdd, omega, folder, block, plan.switch_node_capacitance)
     sizes = replace(sizes, bank_unit_um=choice.plate_um, bank_switch_fingers=choice.switch_fingers, bank_bias_ohm=bank.BIAS_OHM)
 
     # negative-gm pair at its gm/ID at the hottest trim

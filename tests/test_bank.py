@@ -49,14 +49,17 @@ def smaller(design, corners):
 
 @pytest.mark.parametrize("code", [0, bank.CODES - 1])
 def test_bank_ac_holds_the_model(design, netlist, cases, tmp_path, code):
+    # the schematic has no layout wiring, so the model is taken without its allowance
     typical = corner_named(design.corners, "tt")
+    unwired = replace(design.plan, switch_node_capacitance=0.0)
+    schematic = sizing.Design(unwired, design.sizes, design.corners, design.spiral, design.block, design.run_folder)
     deck = cases.get_template("bank_alone.sp.j2").render(
         corner=typical, code=code, bits=bank.BITS, vdd=typical.vdd, netlist=netlist,
         cell="tank2g4_bank", frequency=design.plan.f0,
     )
     folder = tmp_path / f"code-{code}"
     found = ngspice.figures(ngspice.run(deck, folder, kit=True), ["conductance", "capacitance"], folder)
-    model = bank.admittance(design.bank_unit(typical), code, design.omega)
+    model = bank.admittance(schematic.bank_unit(typical), code, design.omega)
     capacitance = model.imag / design.omega
     print(
         f"fcode {code}: C {found['capacitance'] * 1e12:.4f} pF in ngspice, {capacitance * 1e12:.4f} pF in the model; "
