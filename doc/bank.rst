@@ -47,6 +47,14 @@ at tt with the spiral's L at spiral_lscale 1. Where the devices and the
 switched units alone already resonate below that, no fixed capacitor helps,
 and the sizing stops with that message.
 
+The layout adds capacitance that the schematic does not hold, on the tank
+nodes and on each switch node, and the span has only a few percent of margin.
+The spec's [sizing] table therefore gives two allowances that the sizing
+counts like devices: wiring_pf across the tank at every code, and
+switch_node_ff on each switch node of every unit. They are set from the
+extracted core (see Layout allowances below), so the fixed capacitor and the
+plates are sized for the drawn bank rather than the schematic one.
+
 Model
 -----
 
@@ -70,20 +78,22 @@ Results
 -------
 
 These are the figures of ``slotank size specs/tank2g4.toml`` at commit
-fa9193c. Each plate is 6.95 um square, each switch has 8 fingers of 2 um at
-L 0.13 um, and the fixed capacitor is 1.067 pF.
+af16ef6, with the layout allowances of 0.2 pF across the tank and 12 fF on
+each switch node. Each plate is 7.39 um square, each switch has 9 fingers of
+2 um at L 0.13 um, and the fixed capacitor is 0.720 pF. The switch node
+capacitances below include the allowance.
 
 ========  ==========  =========  ==============  ===========  =============  =============
 corner    R_on ohm    plate fF   switch node     Q at the     bank at        bank at
                                  off, fF         top code     code 0, pF     code 31, pF
 ========  ==========  =========  ==============  ===========  =============  =============
-tt        41.30       73.57      10.51, 11.23    43.5         1.2100         2.2070
-ss_hot    62.29       80.84      10.77, 11.62    26.2         1.3214         2.4249
-ff_cold   32.90       66.30      10.44, 11.07    60.6         1.1010         1.9885
+tt        36.71       83.10      24.13           43.5         1.0100         2.0072
+ss_hot    55.37       91.33      24.49           26.2         1.0913         2.2047
+ff_cold   29.25       74.89      24.01           60.6         0.9303         1.8088
 ========  ==========  =========  ==============  ===========  =============  =============
 
-The bank adds 0.395 mS to the tank at its top code at tt, 0.719 mS at ss_hot
-and 0.256 mS at ff_cold, and 0.045 to 0.054 mS at code 0, where the bias
+The bank adds 0.446 mS to the tank at its top code at tt, 0.812 mS at ss_hot
+and 0.289 mS at ff_cold, and 0.036 to 0.041 mS at code 0, where the bias
 resistors give most of it. The sizing counts the top code's figure in the
 tank conductance at each corner. One code moves the resonance by 31 MHz at the
 top of the span and by 14 MHz at the bottom, and by 22 MHz near 2.40 GHz, at tt.
@@ -96,20 +106,48 @@ prints spiral_lscale 1 beside them.
 ========  ===========  ===============  ==============
 corner    lscale       code 31, GHz     code 0, GHz
 ========  ===========  ===============  ==============
-tt        0.95         2.1541           2.8210
-tt        1            2.0998           2.7498
-tt        1.05         2.0494           2.6838
-ss_hot    0.95         2.0585           2.7143
-ss_hot    1            2.0069           2.6461
-ss_hot    1.05         1.9590           2.5828
-ff_cold   0.95         2.2596           2.9343
-ff_cold   1            2.2025           2.8601
-ff_cold   1.05         2.1495           2.7913
+tt        0.95         2.1539           2.8209
+tt        1            2.0996           2.7498
+tt        1.05         2.0493           2.6837
+ss_hot    0.95         2.0664           2.7419
+ss_hot    1            2.0146           2.6730
+ss_hot    1.05         1.9666           2.6090
+ff_cold   0.95         2.2490           2.9014
+ff_cold   1            2.1922           2.8281
+ff_cold   1.05         2.1394           2.7600
 ========  ===========  ===============  ==============
 
-The margins are 40 MHz at ff_cold at code 31 and 83 MHz at ss_hot at code 0.
-They hold about 3 % of the tank capacitance, which is what the layout's wiring
-capacitance on outp and outn must stay within.
+The tightest are code 31 at ff_cold with spiral_lscale 0.95, 51 MHz inside
+tune_low, and code 0 at ss_hot with spiral_lscale 1.05, 109 MHz inside
+tune_high.
+
+Layout allowances
+-----------------
+
+The allowances were set from an .ac at 2.4 GHz at tt of tank2g4_core with
+outp and outn driven differentially at the supply, qcode 0, the inputs at their
+common-mode voltage, once on the schematic and once on the netlist that
+signoff extracts from the layout with wire resistance (pex with parasitics
+"rc"), on the layout of commit 9cb60af. The difference is what the layout
+adds across the tank.
+
+==========  ==========================  ==========================  ==================
+code        added by the layout, fF     allowance in the model, fF  conductance added
+==========  ==========================  ==========================  ==================
+0           298                         326                         0.18 mS
+31          179                         200                         0.38 mS
+==========  ==========================  ==========================  ==================
+
+At code 0 the allowance is the 200 fF across the tank and 126 fF from the
+12 fF on each switch node through the plates. The extra capacitance at code 0
+over code 31 is wiring on the switch nodes, which adds to each unit's
+off-state capacitance and so narrows the span; the allowance on the switch
+nodes makes the sizing take larger plates for it. The conductance that the
+layout adds is wire resistance, about 0.3 ohm in series with the bank at
+code 31 and 0.4 ohm at code 0, inside the 0.5 ohm wiring allowance of the
+sizing but leaving little of it for the spiral's feed lines. This .ac was run
+for this page and is not a test of the project. The tune bench after
+extraction will measure the rows themselves.
 
 Comparison with ngspice
 -----------------------
@@ -117,18 +155,19 @@ Comparison with ngspice
 tests/test_bank.py runs an .ac of the rendered tank2g4_bank alone at tt at
 2.4 GHz, driven differentially, at code 0 and code 31, and holds the
 capacitance to the model within 3 % and the conductance within 20 %. The
-same file holds the switch conductance at the top code to 31 (w0 Cu/2)^2 R_on
-within 5 %, and the resonance at code 0 to 1/(2 pi sqrt(LC)) with the
-spiral's L at that frequency within 1 %.
+schematic has no layout wiring, so the model is taken without its allowance
+there. The same file holds the resonance at code 0 to 1/(2 pi sqrt(LC)) with
+the spiral's L at that frequency within 1 %, and tests/test_sizing.py holds
+the switch conductance at the top code to 31 (w0 Cu/2)^2 R_on within 5 %.
 
 ==========  ==================  ==================  ==================  ==================
 code        C ngspice, pF       C model, pF         G ngspice, mS       G model, mS
 ==========  ==================  ==================  ==================  ==================
-0           1.2169              1.2100              0.0550              0.0491
-31          2.2070              2.2070              0.4033              0.3951
+0           0.8911              0.8842              0.0511              0.0489
+31          2.0074              2.0073              0.4510              0.4463
 ==========  ==================  ==================  ==================  ==================
 
 A bank with every plate and the fixed capacitor 10 % smaller misses tune_low
-at ff_cold, at 2.3702 GHz with spiral_lscale 0.95 and 2.3103 GHz at 1, and
-the check names that corner with the corners in either order. The ngspice
-figures are those of a run of the test file at commit fa9193c.
+at ff_cold with spiral_lscale 0.95, at 2.3475 GHz, and the check names that
+corner with the corners in either order. The ngspice figures are those of a
+run of the test file at commit af16ef6.

@@ -21,12 +21,12 @@ The plan of tank2g4 was reviewed before any design work, as set out in the proje
      - A qcode range set as a multiple of the tt tail current gives Q of 13 to 19 at the top code at ss_hot and Q above 30 at code 0 at ff_cold.
      - high
      - The range is set in Gneg from the tool's own gm/ID tables and the whole tank conductance, with at least 1.2 times the need at the top code and at most 0.8 times at code 0, at spiral_lscale 0.95 and 1.05, and a step of less than 2.5 in Q. The DAC has a base leg and eight binary legs, qcode0 to qcode7, for 256 codes (finding 20).
-     - In part. The reach, floor and step checks of ``slotank size`` pass at every corner, with the worst reach 1.242 at ss_hot, the worst floor 0.747 at ff_cold and the worst step 0.923 at ff_cold. tests/test_sizing.py holds the checks to their bounds. The trim bench with the code forced at ss_hot and ff_cold comes with the benches.
+     - In part. The reach, floor and step checks of ``slotank size`` pass at every corner, with the worst reach 1.285 at ss_hot, the worst floor 0.778 at ff_cold and the worst step 0.906 at ff_cold. tests/test_sizing.py holds the checks to their bounds. The trim bench with the code forced at ss_hot and ff_cold comes with the benches.
    * - 3
      - With ibias_scale 1.1 at ff_cold and a top code large enough for finding 2, the supply current reaches 4.9 to 5.8 mA against the limit of 5 mA.
      - high
      - The current is budgeted at 4.7 mA at ff_cold with the bias branches itemised, with a larger spiral L, a higher gm/ID in the input pair and a smaller bias share as the levers.
-     - In part. ``slotank size`` itemises the current at 1.2 V with every qcode leg on from its tables and an .op of the common-mode generator, 3.881 mA at ff_cold and 3.484 mA at tt, and fails above 4.7 mA. The op bench at tt and ff_cold on the schematic and the supply_current row after extraction come with the benches.
+     - In part. ``slotank size`` itemises the current at 1.2 V with every qcode leg on from its tables and an .op of the common-mode generator, 4.032 mA at ff_cold and 3.619 mA at tt, and fails above 4.7 mA. The op bench at tt and ff_cold on the schematic and the supply_current row after extraction come with the benches.
    * - 4
      - The trim picks only stable codes, so a widened negative-gm pair moves the ff_cold trim to a lower code and the decay row stays met.
      - high
@@ -51,7 +51,7 @@ The plan of tank2g4 was reviewed before any design work, as set out in the proje
      - At ss_hot the noise reaches 3.9 to 4.0 nV/rtHz once the Ccor divider is counted, with no margin to the limit of 4 nV/rtHz.
      - medium
      - Ccor is at least 10 times the gate capacitance with Miller (finding 16), Rcor follows from RcorCcor = L/Rs(DC), and the noise prediction counts the divider and Rcor.
-     - In part. The predicted noise is 2.627 nV/rtHz at ss_hot against 2.632 nV/rtHz from a .noise of the stage in ngspice (tests/test_sizing_stage.py). The trim bench .noise before and after extraction comes with the benches.
+     - In part. The predicted noise is 2.654 nV/rtHz at ss_hot against 2.659 nV/rtHz from a .noise of the stage in ngspice (tests/test_sizing_stage.py). The trim bench .noise before and after extraction comes with the benches.
    * - 9
      - Fault copies that rebuild with the whole design flow add several minutes each of simulation, and a fault whose build fails is not counted as caught.
      - medium
@@ -91,17 +91,17 @@ The figures of ``slotank size`` are those of the Sizing page, section Results.
      - A whole-block netlist with capacitance but no wire resistance passes both checks of the project's extraction. 1.2 ohm in series with the LC loop adds 1.2/36.2^2 = 0.92 mS to the tank conductance at 2.4 nH, beyond the reach at ss_hot, while sign-off still reports a Q near 25.
      - high
      - The own extraction carries the wire resistance of the core and the feed lines, and a wiring allowance of 0.5 ohm in series with the loop enters the Gneg need.
-     - In part. The sizing counts the allowance (0.372 to 0.379 mS) in the reach at every corner. The extraction tests come with the own extraction, on pending row slotank:extraction:tank2g4.
+     - In part. The sizing counts the allowance (0.372 to 0.379 mS) in the reach at every corner. An .ac of the extracted tank2g4_core puts about 0.3 ohm in series with the bank at fcode 31 and 0.4 ohm at fcode 0 (the Bank page, section Layout allowances), inside the allowance but leaving little for the feed lines. The extraction tests come with the own extraction, on pending row slotank:extraction:tank2g4.
    * - 13
      - The spiral's L may be 5 % off the model, more than the tuning margin. With the bank reaching 2.15 GHz at tt, capacitors 10 % low and L 4.5 % low, the real lowest peak is 2.32 GHz while tune_low reads 2.27 GHz.
      - high
      - The bank spans about 2.10 to 2.75 GHz at tt, so that both tune rows hold with L 5 % high and low. inductor3 reads a global spiral_lscale.
-     - In part. The reach, floor and step checks and the bank's tune span run at spiral_lscale 0.95 and 1.05 at every corner (``slotank size``, tests/test_bank.py). The span reaches 2.2596 GHz at code 31 at ff_cold and 2.5828 GHz at code 0 at ss_hot, the two tightest, and a bank 10 % smaller misses at ff_cold. The tune bench comes with the benches, on pending rows tank2g4:spec:tune_low and tune_high.
+     - In part. The reach, floor and step checks and the bank's tune span run at spiral_lscale 0.95 and 1.05 at every corner (``slotank size``, tests/test_bank.py). The span reaches 2.2490 GHz at code 31 at ff_cold and 2.6090 GHz at code 0 at ss_hot, the two tightest, with allowances for the layout's capacitance set from the extracted core, and a bank 10 % smaller misses at ff_cold. The tune bench comes with the benches, on pending rows tank2g4:spec:tune_low and tune_high.
    * - 14
      - The first-cut pair of 2 x 16 um gives 2.04 mS at 1.26 mA and 2.96 mS at 2.5 mA at ss_hot (negm_reach deck), against 3.24 mS needed at the top code, and reaching it by current alone takes the supply at ff_cold past 5 mA.
      - high
      - The pair is widened and sized by gm/ID, and reach, step and supply are solved together before layout.
-     - The sized pair of 56 fingers of 2 um a device runs at gm/ID 15.5 at the ss_hot trim, and its top code reaches 1.242 times the need there. tests/test_sizing.py fails the reach check on the first-cut pair at ss_hot.
+     - The sized pair of 56 fingers of 2 um a device runs at gm/ID 15.3 at the ss_hot trim, and its top code reaches 1.285 times the need there. tests/test_sizing.py fails the reach check on the first-cut pair at ss_hot.
    * - 15
      - At 100 mV differential input and Q of 25 the output is about 0.7 V, and holding Q needs about 1 mA of fundamental from the negative-gm pair, whose tail gives at most about 0.2 mA at the trim. The negm_limit deck gives 0.276 mA of fundamental at 0.45 V (the hand figure of a switched pair is 0.255 mA).
      - stretch
@@ -111,17 +111,17 @@ The figures of ``slotank size`` are those of the Sizing page, section Results.
      - The noise row at ss_hot needs input devices of about 160 um with about 0.6 pF of gate capacitance with Miller, so Ccor at 20 times would take 12 pF a side, while 2 pF a side loses about a quarter of the signal.
      - high
      - Ccor is at least 10 times the gate capacitance with Miller, and the divider is counted in gain and noise.
-     - Ccor is 6.9 pF a side, 10 times the 0.683 pF of ff_cold rounded up, the largest over the corners. The predicted noise with the divider is held to a .noise of the stage within 15 % at tt and ss_hot (tests/test_sizing_stage.py).
+     - Ccor is 6.9 pF a side, 10 times the 0.682 pF of ff_cold rounded up, the largest over the corners. The predicted noise with the divider is held to a .noise of the stage within 15 % at tt and ss_hot (tests/test_sizing_stage.py).
    * - 17
      - With Gm of 4 mS at ss_hot, a tank conductance of 3.8 mS and Gneg of 2.7 mS, the input pair gives 2.7 nV/rtHz and the tank 3.3 nV/rtHz, 4.3 nV/rtHz together against 4.
      - high
      - The input pair is about 160 um a device at a tail of 2.0 mA.
-     - The input pair is 80 fingers of 2 um (160 um) at gm/ID 14.4 at tt, and the predicted noise at ss_hot is 2.627 nV/rtHz, under the plan's 3.6 nV/rtHz (``slotank size``, held to ngspice as above).
+     - The input pair is 80 fingers of 2 um (160 um) at gm/ID 14.4 at tt, and the predicted noise at ss_hot is 2.654 nV/rtHz, under the plan's 3.6 nV/rtHz (``slotank size``, held to ngspice as above).
    * - 18
      - 1 pF of switched capacitance with 10 ohm of switch resistance adds (w0 C)^2 R = 2.3 mS, more than the spiral's own loss at tt.
      - high
      - The bank's Q at its highest code is at least 40 at tt, and the conductance it adds enters the Gneg need.
-     - The bank's switch is the smallest that gives its switched units a Q of 40 at the top code at tt (43.5 with 8 fingers). Its conductance at every code and corner comes from an .op of its devices and is printed, and the top code's figure enters the tank conductance, 0.395 mS at tt and 0.719 mS at ss_hot (the Bank page). An .ac of the bank alone holds the model's capacitance within 0.6 % and its conductance within 12 % at codes 0 and 31 (tests/test_bank.py, bound 3 % and 20 %).
+     - The bank's switch is the smallest that gives its switched units a Q of 40 at the top code at tt (43.5 with 9 fingers). Its conductance at every code and corner comes from an .op of its devices and is printed, and the top code's figure enters the tank conductance, 0.446 mS at tt and 0.812 mS at ss_hot (the Bank page). An .ac of the bank alone holds the model's capacitance within 0.8 % and its conductance within 5 % at codes 0 and 31 (tests/test_bank.py, bound 3 % and 20 %).
    * - 19
      - At the codes that trim ff_cold the pair is in weak inversion, so no width makes code 0 at ff_cold give Q above 30, and the healthy design already oscillates at ff_cold at the code trimmed at tt. The fault negm_widened_ff could not be built as defined.
      - high
@@ -131,7 +131,7 @@ The figures of ``slotank size`` are those of the Sizing page, section Results.
      - A top code of 1.1 mA gives 3.7 mS at ss_hot, 1.12 times the need, and 1.2 ohm of wiring takes Q to 17 to 19.5. A base leg of 0.05 mA gives 0.96 times the need at ff_cold, so the trim sits on code 0.
      - high
      - The range is set against the need with the bank loss, the wiring allowance and spiral_lscale 0.95 and 1.05, with 256 codes to keep the step at ff_cold small, and the spiral is widened for a higher Q.
-     - The sizing's checks pass (finding 2). The spiral is 19.27 um wide (the Spiral page). A 64-code DAC over the same range fails the step check at ff_cold in tests/test_sizing.py. A 128-code DAC over the same range steps Q by at most 1.89 there and passes the check, because the sized range is narrower than the plan's, and the test that expects it to fail is kept as an expected failure.
+     - The sizing's checks pass (finding 2). The spiral is 19.27 um wide (the Spiral page). A 64-code DAC over the same range fails the step check at ff_cold in tests/test_sizing.py. A 128-code DAC over the same range steps Q by at most 1.83 there and passes the check, because the sized range is narrower than the plan's, and the test that expects it to fail is kept as an expected failure.
    * - 21
      - qcode 16 with 128 codes sits on the stability edge at ff_cold, where a gm/ID of 31 instead of 35 turns Q from -175 to +590, so the cover test of finding 10 can fail on a healthy design.
      - medium

@@ -174,40 +174,40 @@ Results
 -------
 
 These are the figures of ``slotank size specs/tank2g4.toml`` at commit
-fa9193c, before layout.
+af16ef6, before layout.
 
 =========================  =======================================
 device                     size
 =========================  =======================================
 input pair, each           80 fingers of 2 um, L 0.13 um (160 um)
 negative-gm pair, each     56 fingers of 2 um, L 0.13 um (112 um)
-mirror reference           10 fingers, L 1 um
-input pair tail            400 fingers, L 1 um
+mirror reference           9 fingers, L 1 um
+input pair tail            360 fingers, L 1 um
 qcode base leg             11 fingers, L 1 um
 qcode0 to qcode7 legs      1 to 128 fingers, L 1 um
 qcode0 to qcode7 switches  1, 1, 1, 1, 2, 4, 8 and 16 fingers, L 0.13 um
 common-mode replica        2 fingers, L 0.13 um
 rppd of the generator      16.61 kohm from vdd, 17.5 kohm to vss
 Ccor, Rcor                 6.9 pF and 278 ohm a side
-bank                       plates of 6.95 um, switches of 8 fingers,
-                           fixed capacitor 1.067 pF (the Bank page)
+bank                       plates of 7.39 um, switches of 9 fingers,
+                           fixed capacitor 0.720 pF (the Bank page)
 =========================  =======================================
 
 ==========  ===========  ==========  =============  ===========  ============  ===========  ============
 corner      need mS      trim mA     gm/ID at trim  worst reach  worst floor   worst step   supply mA
 ==========  ===========  ==========  =============  ===========  ============  ===========  ============
-tt          1.932        0.363       21.3           2.366        0.310         0.557        3.484
-ss_hot      3.051        0.789       15.5           1.242        0.132         0.293        3.137
-ff_cold     1.244        0.183       27.2           4.338        0.747         0.923        3.881
+tt          1.986        0.376       21.1           2.460        0.327         0.537        3.619
+ss_hot      3.151        0.827       15.3           1.285        0.139         0.333        3.256
+ff_cold     1.279        0.190       27.0           4.520        0.778         0.906        4.032
 ==========  ===========  ==========  =============  ===========  ============  ===========  ============
 
 The need and trim are at spiral_lscale 1 with the wiring allowance. The top
-code carries 1.423 mA at tt at 1.2 V and the base leg alone 0.065 mA. With 128
-codes over the same range the worst step would be 1.89, inside the bound, so
+code carries 1.566 mA at tt at 1.2 V and the base leg alone 0.071 mA. With 128
+codes over the same range the worst step would be 1.83, inside the bound, so
 the 256 codes are kept for margin rather than forced by the step check. The reach
 and floor columns give the worse of the two spiral_lscale values. The
-predicted noise is 1.86 nV/rtHz at tt, 2.63 nV/rtHz at ss_hot and
-1.44 nV/rtHz at ff_cold. The compression estimate at tt is 6.3 dB, so the
+predicted noise is 1.87 nV/rtHz at tt, 2.65 nV/rtHz at ss_hot and
+1.45 nV/rtHz at ff_cold. The compression estimate at tt is 6.4 dB, so the
 stretch row is not met.
 
 Comparison with ngspice
@@ -223,15 +223,15 @@ to the prediction.
 ==================================  ==========  ==========  ===========
 figure                              ngspice     predicted   tolerance
 ==================================  ==========  ==========  ===========
-trim current at tt                  0.3605 mA   0.3625 mA   printed
-trim current at ss_hot              0.7847 mA   0.7885 mA   printed
-net Gneg of the pair at tt          1.770 mS    1.777 mS    15 %
-net Gneg of the pair at ss_hot      2.765 mS    2.777 mS    15 %
-noise at tt, nV/rtHz                1.863       1.858       15 %
-noise at ss_hot, nV/rtHz            2.632       2.627       15 %
-compression at tt, 100 mV           5.90 dB     6.29 dB     1.5 dB
+trim current at tt                  0.3742 mA   0.3760 mA   printed
+trim current at ss_hot              0.8227 mA   0.8265 mA   printed
+net Gneg of the pair at tt          1.820 mS    1.828 mS    15 %
+net Gneg of the pair at ss_hot      2.857 mS    2.868 mS    15 %
+noise at tt, nV/rtHz                1.875       1.869       15 %
+noise at ss_hot, nV/rtHz            2.659       2.654       15 %
+compression at tt, 100 mV           5.98 dB     6.38 dB     1.5 dB
 ==================================  ==========  ==========  ===========
 
 The net Gneg is Gneg less half the pair's drain conductance, taken in ngspice
 from the pair alone at the trimmed current at f0. The ngspice figures are
-those of a run of the test file at commit fa9193c.
+those of a run of the test file at commit af16ef6.

@@ -2,7 +2,7 @@
 
 slotank sizes a Q-enhanced differential LC resonator on the IHP SG13G2 1.2 V CMOS process and takes it through layout, extraction and sign-off. From a target centre frequency, Q, supply current and noise budget it solves the tank equations, sizes the devices by gm/ID, picks the spiral, capacitor bank and input coupling network, renders netlists, benches and Magic layout scripts from Jinja2 templates, and runs ngspice over corners and mismatch. Its proving block is tank2g4, a 2.4 GHz resonator for a bandpass continuous-time sigma-delta front end.
 
-The first cell built is tank2g4_negm, the cross-coupled negative-gm pair of tank2g4, laid out in common centroid inside a P+ guard ring. The tank equations of the source thesis are solved by `slotank solve`, and the method is described in the Method page of doc/, section Tank equations. The spiral is picked by `slotank spiral` from its own model, which is described in the Spiral page of doc/ and simulated through the ngspice subcircuit inductor3 in models/. Every transistor is sized by gm/ID from the tool's own sweeps of the kit's models by `slotank size`, as the Sizing page of doc/ describes, and the sizes are kept in the sized view cells/tank2g4_sizes.toml, from which the netlists and layouts are rendered. The same command sizes the switched capacitor bank, described in the Bank page of doc/. tank2g4_core is everything of tank2g4 but the spiral: the two pairs, the tail mirrors and qcode legs, Ccor and Rcor with the common-mode generator, and the bank, each a subcell of its own netlist and layout script.
+The first cell built is tank2g4_negm, the cross-coupled negative-gm pair of tank2g4, laid out in common centroid inside a P+ guard ring. The tank equations of the source thesis are solved by `slotank solve`, and the method is described in the Method page of doc/, section Tank equations. The spiral is picked by `slotank spiral` from its own model, which is described in the Spiral page of doc/ and simulated through the ngspice subcircuit inductor3 in models/. Every transistor is sized by gm/ID from the tool's own sweeps of the kit's models by `slotank size`, as the Sizing page of doc/ describes, and the sizes are kept in the sized view cells/tank2g4_sizes.toml, from which the netlists and layouts are rendered. The same command sizes the switched capacitor bank, described in the Bank page of doc/. tank2g4_core is everything of tank2g4 but the spiral: the two pairs, the tail mirrors and qcode legs, Ccor and Rcor with the common-mode generator, and the bank, each a subcell of its own netlist and layout script, as the Core layout page of doc/ describes.
 
 ## Use
 
