@@ -715,12 +715,13 @@ if {[catch {
     select top cell
     puts "$cell bounding box, um: [box values]"
     gds write build/gds/$cell.gds
-    set children [cellname list children $cell]
-    foreach child $children {
+
+    # device cells beside the top cell, so that the .mag loads again
+    foreach child [cellname list children $cell] {
         cellname filepath $child build/mag
     }
-    save build/mag/$cell
-    writeall force {*}$children
+    cellname filepath $cell build/mag
+    writeall force
 } message]} {
     puts stderr "$cell layout failed: $message"
     exit 1
