@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from slotank import bank, cli, ngspice, render, sizing, spec as specs
+from slotank import bank, cli, core, ngspice, render, sizing, spec as specs
 
 
 
@@ -188,3 +188,11 @@ def test_garbled_view_fails(tmp_path, capsys):
     path.write_text((ROOT / "cells" / "tank2g4_sizes.toml").read_text().replace("[bank]", "[bank"))
     assert cli.main(["bank", str(SPEC), "--view", str(path)]) == 1
     assert f"{path}: " in capsys.readouterr().err
+
+
+def test_failed_characterisation_is_refused(design, tmp_path):
+    typical = corner_named(design.corners, "tt")
+    broken = replace(typical, process="nokit")
+    bias = core.resistor(bank.BIAS_OHM, core.BANK_BIAS_WIDTH, "bias")
+    with pytest.raises(bank.BankError, match="ngspice"):
+        bank.characterise(broken, 1.2, 9, 7.39, bias, core.Capacitor(10.0, 1), tmp_path)
