@@ -6,7 +6,7 @@ from pathlib import Path
 
 from rich.console import Console
 
-from slotank import bank, equations, gmid, greenhouse, layout, render, sizing, spec as specs, spiral, table42
+from slotank import bank, core, equations, gmid, greenhouse, layout, render, sizing, spec as specs, spiral, table42
 
 console = Console(stderr=True, highlight=False, markup=False, soft_wrap=True)
 BUILD = render.ROOT / "build"
@@ -263,7 +263,7 @@ def main(argv=None):
             return 1
     except (
         specs.SpecError, equations.SolveError, spiral.SpiralError, layout.LayoutError, gmid.CharacteriseError,
-        sizing.SizingError, bank.BankError, OSError,
+        sizing.SizingError, bank.BankError, core.CoreError, OSError,
     ) as error:
         console.print(f"slotank {args.command}: {error}")
         return 1

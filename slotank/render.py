@@ -18,6 +18,7 @@ def environment():
 
 def core_geometry(spec):
     """The drawn geometry of the core, from the spec's sized view."""
+    # sizing renders its own decks through this module, so it is imported here and not at the top
     from slotank import sizing
 
     sizes, _ = sizing.read_view(spec.view)

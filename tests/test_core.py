@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from slotank import core, ngspice, render, sizing, spec as specs
+from slotank import cli, core, ngspice, render, sizing, spec as specs
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "tank2g4.toml"
@@ -169,3 +169,15 @@ def test_input_pair_off_the_quad_is_refused():
     sizes = sizing.read_view(ROOT / "cells" / "tank2g4_sizes.toml")[0]
     with pytest.raises(core.CoreError, match="82 fingers do not fill 2 rows"):
         core.geometry(replace(sizes, input_fingers=82), "tank2g4", "sg13_lv_nmos", 0.13)
+
+
+def test_render_of_a_view_off_the_quad_fails_with_a_message(tmp_path, capsys):
+    text = (ROOT / "cells" / "tank2g4_sizes.toml").read_text()
+    spec_folder = tmp_path / "specs"
+    cells = tmp_path / "cells"
+    spec_folder.mkdir()
+    cells.mkdir()
+    (spec_folder / "tank2g4.toml").write_text(SPEC.read_text())
+    (cells / "tank2g4_sizes.toml").write_text(text.replace("fingers = 80", "fingers = 82", 1))
+    assert cli.main(["render", str(spec_folder / "tank2g4.toml"), "--out", str(tmp_path / "out")]) == 1
+    assert "82 fingers do not fill 2 rows" in capsys.readouterr().err
