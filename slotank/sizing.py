@@ -171,11 +171,11 @@ class Sizes:
     ccor: float
     rcor: float
     bank_c: float
-    bank_bits: int = 5
-    bank_unit_um: float = 7.2
-    bank_switch_fingers: int = 6
-    bank_bias_ohm: float = 40e3
-    bank_fixed: float = 0.7e-12
+    bank_bits: int
+    bank_unit_um: float
+    bank_switch_fingers: int
+    bank_bias_ohm: float
+    bank_fixed: float
 
     @property
     def input_width(self):
@@ -357,10 +357,9 @@ class Design:
             self._bank[corner.name] = bank.with_wiring(unit, self.plan.switch_node_capacitance)
         return self._bank[corner.name]
 
-    def bank_conductance(self, corner, code=None):
-        """Differential conductance of the bank at f0, at its highest code unless another is given."""
-        code = bank.CODES - 1 if code is None else code
-        return bank.admittance(self.bank_unit(corner), code, self.omega).real
+    def bank_conductance(self, corner):
+        """Differential conductance of the bank at f0 at its highest code, where it is largest."""
+        return bank.admittance(self.bank_unit(corner), bank.CODES - 1, self.omega).real
 
     def tune_frequency(self, corner, code, lscale):
         """Resonance at a bank code with the negative-gm pair at qcode 0, as the tune bench runs it."""
@@ -697,7 +696,7 @@ def choose(plan, corners, spiral_model, block="tank2g4", run_folder=None):
     # bank loss from its switched capacitance
     bank_c = (1 / plan.bank_low**2 - 1 / plan.bank_high**2) / (4 * math.pi**2 * inductance)
 
-    # the pair, mirror and input network start from the plan's figures and are replaced below
+    # the pair, mirror, input network and bank start from the plan's figures and are replaced below
     sizes = Sizes(
         input_fingers=input_fingers, input_length=plan.input_length,
         negm_fingers=80, negm_length=plan.negm_length,
@@ -705,6 +704,7 @@ def choose(plan, corners, spiral_model, block="tank2g4", run_folder=None):
         bits=plan.bits, lsb_fingers=1, fingers_per_switch=plan.fingers_per_switch,
         replica_fingers=replica_fingers, vcm_top=top, vcm_bottom=bottom,
         ccor=10e-12, rcor=300.0, bank_c=bank_c,
+        bank_bits=bank.BITS, bank_unit_um=7.0, bank_switch_fingers=8, bank_bias_ohm=bank.BIAS_OHM, bank_fixed=1e-12,
     )
 
     # input network: Ccor against the gate capacitance with Miller, Rcor from L/Rs at DC
@@ -722,7 +722,7 @@ def choose(plan, corners, spiral_model, block="tank2g4", run_folder=None):
     # bank switch and plate for the switched span at the plan's Q at tt
     folder = Design(plan, sizes, corners, spiral_model, block, run_folder).run_folder / "bank"
     choice = bank.choose(bank_c, plan.bank_q, typical, vdd, omega, folder, block, plan.switch_node_capacitance)
-    sizes = replace(sizes, bank_unit_um=choice.plate_um, bank_switch_fingers=choice.switch_fingers, bank_bias_ohm=bank.BIAS_OHM)
+    sizes = replace(sizes, bank_unit_um=choice.plate_um, bank_switch_fingers=choice.switch_fingers)
 
     # negative-gm pair at its gm/ID at the hottest trim
     slow = max(corners, key=lambda corner: corner.temperature)
