@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass
 
+from slotank.gmid import FINGER_WIDTH
 from slotank.spec import PairSizes
 
 # kit values of cap_cmim at 27 C and the Magic generator's largest plate
@@ -15,7 +16,6 @@ RPPD_END = 35.0
 RPPD_LENGTH_MIN = 0.5
 
 GRID = 0.01
-FINGER_WIDTH = 2.0
 
 # the input pair is drawn in two mirrored rows of ABBA units of two fingers
 INPUT_FINGERS_PER_UNIT = 2
@@ -36,14 +36,8 @@ def cmim_capacitance(width_um, length_um):
 
 def cmim_side(capacitance):
     """Side of a square cap_cmim plate of that capacitance, on the grid."""
-    low, high = 0.0, 1e3
-    for _ in range(80):
-        middle = (low + high) / 2
-        if cmim_capacitance(middle, middle) < capacitance:
-            low = middle
-        else:
-            high = middle
-    return _grid(high)
+    edge = 4 * CMIM_PERIMETER
+    return _grid((-edge + math.sqrt(edge**2 + 4 * CMIM_AREA * capacitance)) / (2 * CMIM_AREA))
 
 
 @dataclass(frozen=True)
@@ -146,7 +140,6 @@ class Core:
     bank: Bank
 
 
-
 SUBCELLS = ("input", "bias", "network", "bank")
 
 
@@ -163,14 +156,16 @@ BANK_BIAS_WIDTH = 0.5
 
 def geometry(sizes, block, device, switch_length_um):
     """Drawn geometry of every device of the core, from the sized view."""
-    fingers_per_unit = INPUT_FINGERS_PER_UNIT
-    rows = INPUT_ROWS
-    quad = 2 * rows * fingers_per_unit
+    quad = 2 * INPUT_ROWS * INPUT_FINGERS_PER_UNIT
     if sizes.input_fingers % quad:
-        raise CoreError(f"the input pair's {sizes.input_fingers} fingers do not fill {rows} rows of ABBA units of {fingers_per_unit}")
+        raise CoreError(
+            f"the input pair's {sizes.input_fingers} fingers do not fill {INPUT_ROWS} rows of ABBA units of {INPUT_FINGERS_PER_UNIT}"
+        )
     return Core(
         cell=f"{block}_core",
-        input=PairSizes(f"{block}_input", device, sizes.input_fingers, FINGER_WIDTH, sizes.input_length, fingers_per_unit, rows),
+        input=PairSizes(
+            f"{block}_input", device, sizes.input_fingers, FINGER_WIDTH, sizes.input_length, INPUT_FINGERS_PER_UNIT, INPUT_ROWS
+        ),
         bias=Bias(
             cell=f"{block}_bias", device=device, finger_width_um=FINGER_WIDTH,
             mirror_length_um=sizes.mirror_length, switch_length_um=switch_length_um,
