@@ -162,3 +162,8 @@ The figures of ``slotank size`` are those of the Sizing page, section Results.
      - low
      - The rows that rest on the first model say so and refer to the rerun sizing.
      - The plan's own text. specs/tank2g4.toml no longer types a planned L and Rs into [tank], and ``slotank solve`` takes them from the synthesised spiral. The Spiral page gives the figures of the corrected model and of the resynthesised spiral, w 23.55 um within the raised 400 um bound.
+   * - 27
+     - Codes trimmed at one temperature and held at another leave Q outside 20 to 30. No document said when codes are found.
+     - medium
+     - The Sizing page says calibration repeats whenever the die temperature moves.
+     - No test or run.

@@ -45,6 +45,17 @@ reference's finger count. The switch of a leg has one finger for every eight
 mirror fingers, at least one, so that no switch drops more than a few tens of
 millivolts. Code 0 is the base leg alone.
 
+The codes fcode and qcode are static codes that a foreground calibration finds
+on each die at its operating temperature and supply. It sets fcode first, for
+the peak nearest 2.40 GHz, and then qcode, for the Q nearest 25 among the codes
+that leave the tank stable. Nothing in the core tracks temperature. The
+negative-gm tail is a fixed multiple of the reference current, while the loss
+of the spiral and the bank and the gm of the pair move with temperature, so the
+calibration must be repeated whenever the die temperature moves. Codes held
+from a calibration at another temperature leave Q outside the specification's
+window of 20 to 30, and codes found at ss_hot and held at -40 C on the same die
+make the tank oscillate.
+
 Characterisation
 ----------------
 
